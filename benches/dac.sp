@@ -42,7 +42,8 @@ xbuf0 bit0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbufreset reset_in 0 0 vdd vdd dac_rst sky130_fd_sc_hd__buf_2
 
 * DAC
-xdut vdd 0 vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac vcm_amp dac
+xdut vdd 0 vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac dac
+xmidscale vrefp vrefn 0 vcm_dac vcm_amp midscale
 cwire_vdac vdac 0 10f  ; route from the array to the comparator, estimate
 
 * COMPARATOR LOAD

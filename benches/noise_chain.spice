@@ -31,7 +31,8 @@ xbias vdda 0 0 0 0 0 0 0 0 ibias_noise ibias_buf ibias_amp bias
 xsource vdda 0 noise_en ibias_noise noise_out noise_source
 xbuf vdda 0 buffer_in buffer_out ibias_buf fvf_buffer
 xamp vdda 0 buffer_out vcm_amp settle vamp ibias_amp noise_amp
-xdac vdd 0 vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac vcm_amp dac
+xdac vdd 0 vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac dac
+xmidscale vrefp vrefn 0 vcm_dac vcm_amp midscale
 
 * LOADS
 ccomparator_amp vamp 0 20f ; comparator input, estimate

@@ -10,7 +10,8 @@ xbuffer vdda vss noise_out buffer_out ibias_buf fvf_buffer
 xamp vdda vss buffer_out vcm_amp settle vamp ibias_amp noise_amp
 
 * CODE PATH
-xdac vdd vss vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac vcm_amp dac
+xdac vdd vss vrefp vrefn code6 code5 code4 code3 code2 code1 code0 dac_rst vdac vcm_dac dac
+xmidscale vrefp vrefn vss vcm_dac vcm_amp midscale
 
 * DECISION
 xcomparator vdd vss clk cmp_en vdac vamp spin comparator

@@ -60,6 +60,14 @@ module channel_logic #(
      115, -125,   25,  -35,   55,  -65,   85,  -95
   };
 
+  // EVALUATIONS
+  // The comparator decides while clk is low, with the cmp_en registered at the
+  // rising edge before.
+  int evaluations = 0;
+
+  always @(negedge clk)
+    if (cmp_en === 1'b1) evaluations++;
+
   // SEQUENCE
   int correct = 0;
 
@@ -78,33 +86,52 @@ module channel_logic #(
     #5;
   endtask
 
-  initial begin
+  // A pattern counts only if the comparator evaluated with cmp_en high after
+  // the code took it, at the first rising edge after the pattern was applied
+  // unless the code is already in place.
+  task automatic judge(input int index, input bit code_ready);
+    realtime applied;
+    int marked;
     logic expected, first_sample, second_sample;
-    logic [1:0] loaded;
 
+    applied = $realtime;
+    if (!code_ready) @(posedge clk);
+    marked = evaluations;
+    #(JUDGE_NS - ($realtime - applied));
+    first_sample = spin;
+    #10;
+    second_sample = spin;
+    expected = (pattern_field[index] > 0);
+    if (first_sample === expected && second_sample === expected && evaluations > marked) correct++;
+    $display("channel pattern %0d: field %0d, code %0d, spin %b then %b, expected %b, %0d evaluations",
+             index, pattern_field[index], code, first_sample, second_sample, expected, evaluations - marked);
+  endtask
+
+  initial begin
     rst_n = 1'b0;
     #(RELEASE_NS);
     @(negedge clk);
-    rst_n  = 1'b1;
-    spins  = pattern_spins[0];
-    loaded = 2'd3;
+    rst_n = 1'b1;
     repeat (SHIFT_WAIT) @(posedge clk);
 
-    for (int index = 0; index < PATTERNS; index++) begin
-      if (pattern_config[index] != loaded) begin
+    // The first configuration is loaded during settle, so the channel leaves
+    // reset straight into code 120 and is first judged once cmp_en rises.
+    load_config(config_word[pattern_config[0]], pattern_spins[0]);
+    @(posedge cmp_en);
+    $display("cmp_en rises at %0t", $realtime);
+    judge(0, 1'b1);
+
+    // The rest are applied 5 ns after a clock edge, clear of the synapse's
+    // sampling edge.
+    #(HOLD_NS - JUDGE_NS - 10 + 5);
+
+    for (int index = 1; index < PATTERNS; index++) begin
+      if (pattern_config[index] != pattern_config[index - 1])
         load_config(config_word[pattern_config[index]], pattern_spins[index]);
-        loaded = pattern_config[index];
-      end else
+      else
         spins = pattern_spins[index];
 
-      #(JUDGE_NS);
-      first_sample = spin;
-      #10;
-      second_sample = spin;
-      expected = (pattern_field[index] > 0);
-      if (first_sample === expected && second_sample === expected) correct++;
-      $display("channel pattern %0d: field %0d, code %0d, spin %b then %b, expected %b",
-               index, pattern_field[index], code, first_sample, second_sample, expected);
+      judge(index, 1'b0);
       #(HOLD_NS - JUDGE_NS - 10);
     end
 

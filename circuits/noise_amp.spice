@@ -61,12 +61,14 @@ xrsi sum shunt_i vss sky130_fd_pr__res_high_po w=5 l=6.3 ; 490 ohm
 xmsi shunt_i settle top vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 nf=1
 
 * CHARGE CANCELLATION
-* Charge left on Cin when settle falls reaches the output fifty times larger, so dummies switched
-* in antiphase take back the channel charge of the switches.
-xminvp settle_b settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xminvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1 ; least residual over the corners
-xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
+* Charge left on Cin when settle falls reaches the output fifty times larger, and charge left on sum
+* makes a lobe of up to 200 mV lasting 150 ns, so dummies switched in antiphase take back the channel
+* charge of the switches on each side. The inverter trips high, so the dummies turn on while the main
+* switches turn off rather than a nanosecond later.
+xminvp settle_b settle vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xminvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
+xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 nf=1 ; under half, so the lobe has one sign at every corner
 xmdummy_sum sum settle_b sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * WIRE LOADS

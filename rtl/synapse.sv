@@ -19,6 +19,7 @@ module synapse (
   localparam logic [6:0] MIDSCALE      = 7'd64;
   localparam int         RESET_CYCLES  = 2;     // dac_rst width after a reset or refresh
   localparam int         SETTLE_CYCLES = 128;
+  localparam int         HOLD_CYCLES   = 12;    // cmp_en low after settle falls
   localparam int         REFRESH_CYCLES = 1024;
 
   // RESET SYNCHRONISER
@@ -134,6 +135,19 @@ module synapse (
     else if (from_reset)                   settle_count <= settle_count;
     else if (settle_count != 0)            settle_count <= settle_count - 8'd1;
 
+  // HOLD AFTER SETTLE
+  // The amplifier takes up to about 180 ns at slow to come back within 1 LSB
+  // after settle falls, so cmp_en stays low for 240 ns after it.
+  logic       settle_next;
+  logic [3:0] hold_count;
+
+  assign settle_next = (settle_count != 0) || settle_start || from_reset;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)          hold_count <= 4'(HOLD_CYCLES);
+    else if (settle_next)  hold_count <= 4'(HOLD_CYCLES);
+    else if (hold_count != 0) hold_count <= hold_count - 4'd1;
+
   // OUTPUT REGISTERS
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -144,8 +158,8 @@ module synapse (
     end else begin
       code    <= (phase_next != RUN) ? MIDSCALE : target_hold;
       dac_rst <= (phase_next == LADDER_RESET);
-      settle  <= (settle_count != 0) || settle_start || from_reset;
-      cmp_en  <= (phase_next == RUN) && (phase == RUN) && (settle_count == 0) && !settle_start && !from_reset;
+      settle  <= settle_next;
+      cmp_en  <= (phase_next == RUN) && (phase == RUN) && !settle_next && (hold_count == 0);
     end
 
 endmodule

@@ -1,0 +1,52 @@
+Noise amplifier settle release, noise source off
+
+.include $ROOT/benches/noise_chain.spice
+
+* SETTLE DRIVE
+* A kit buffer drives settle as the synapse's output buffer does in the channel. The fixture's
+* 1 kohm settle source is cut to a route resistance, so the switches see the buffer's own edges.
+.param release = 0.5u
+vsettle_logic settle_logic 0 pwl(0 {vdd} {release} {vdd} {release + 150p} 0)
+xsettle_buffer settle_logic 0 0 vdd vdd settle_ext sky130_fd_sc_hd__buf_2
+vjoin noise_out buffer_in dc 0
+
+.csparam release_s = {release + 75p}
+.csparam lsb_v = 7.03m
+
+.control
+set num_threads=1
+alter rsettle = 20
+alter ven dc = 0
+save vamp settle
+tran 0.05n 1.5u 0 0.05n
+
+* LEVEL AND PEAK
+let before = release_s - 10n
+meas tran level find v(vamp) at=$&before
+let excursion = v(vamp) - level
+meas tran high max excursion from=$&release_s to=1.5u
+meas tran low min excursion from=$&release_s to=1.5u
+meas tran tail find excursion at=1.5u
+if abs(high) gt abs(low)
+  let peak_mv = 1000*high
+else
+  let peak_mv = 1000*low
+end
+echo "peak_mv = $&peak_mv"
+
+* RECOVERY
+* Back within 1 LSB for good: the last crossing of the 1 LSB band, with the end of the run inside it
+let distance = abs(excursion)
+if abs(tail) ge lsb_v
+  echo "vamp still outside 1 LSB at the end of the run"
+else
+  if abs(high) lt lsb_v and abs(low) lt lsb_v
+    let recovery_ns = 0
+  else
+    meas tran outside when distance=$&lsb_v cross=last from=$&release_s to=1.5u
+    let recovery_ns = 1e9*(outside - release_s)
+  end
+  echo "recovery_ns = $&recovery_ns"
+end
+.endc
+.end

@@ -3,17 +3,20 @@ Bias start-up from a supply ramp at every trim
 .param t6=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 
 * SUPPLY RAMP
-vsup vdda_ext 0 pwl(0 0 0.1u 0 2.1u {vdd})
+* 2 us for every row. The crossings also start the bias from 1 ms ramps.
+.param ramp=2u
+.csparam ramp_time={ramp}
+vsup vdda_ext 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
 rsup vdda_ext vdda 2
 
 * TRIM INPUTS
-vt6 trim6_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t6})
-vt5 trim5_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t5})
-vt4 trim4_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t4})
-vt3 trim3_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t3})
-vt2 trim2_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t2})
-vt1 trim1_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t1})
-vt0 trim0_drive 0 pwl(0 0 0.1u 0 2.1u {vdd*t0})
+vt6 trim6_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t6})
+vt5 trim5_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t5})
+vt4 trim4_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t4})
+vt3 trim3_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t3})
+vt2 trim2_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t2})
+vt1 trim1_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t1})
+vt0 trim0_drive 0 pwl(0 0 0.1u 0 {0.1u+ramp} {vdd*t0})
 rt6 trim6_drive trim6 1k
 rt5 trim5_drive trim5 1k
 rt4 trim4_drive trim4 1k
@@ -55,18 +58,23 @@ foreach bit -1 0 1 2 3 4 5 6
     let trim_code = 2^$bit
   end
   reset
-  tran 20n 40u 0 50n
+  let ramp_end = 0.1u + ramp_time
+  let stop = ramp_end + 37.9u
+  tran 20n $&stop 0 50n
 
   * The operating point is taken from the end of the run, because a bare
   * operating point can land on the zero-current state.
-  meas tran amp_early find i(vmamp) at=10u
-  meas tran buf_early find i(vmbuf) at=10u
-  meas tran noise_early find i(vmnoise) at=10u
-  meas tran amp_settled avg i(vmamp) from=35u to=40u
-  meas tran buf_settled avg i(vmbuf) from=35u to=40u
-  meas tran noise_settled avg i(vmnoise) from=35u to=40u
-  meas tran supply_settled avg i(vsup) from=35u to=40u
-  meas tran start_settled find v(xbias.start) at=40u
+  let early = ramp_end + 7.9u
+  let settled = ramp_end + 32.9u
+  let last = stop - 0.1u
+  meas tran amp_early find i(vmamp) at=$&early
+  meas tran buf_early find i(vmbuf) at=$&early
+  meas tran noise_early find i(vmnoise) at=$&early
+  meas tran amp_settled avg i(vmamp) from=$&settled to=$&stop
+  meas tran buf_settled avg i(vmbuf) from=$&settled to=$&stop
+  meas tran noise_settled avg i(vmnoise) from=$&settled to=$&stop
+  meas tran supply_settled avg i(vsup) from=$&settled to=$&stop
+  meas tran start_settled find v(xbias.start) at=$&last
   let target = 0.95*amp_settled
   meas tran rise_time when i(vmamp)=$&target cross=last
 

@@ -25,9 +25,15 @@ rcode2 code_low_ext code2 1k
 rcode1 code_low_ext code1 1k
 rcode0 code_low_ext code0 1k
 
+* TRIM
+* Trim 0 for every row. Bit 6 is raised only for the crossing at slow and cold.
+.param trim6=0
+vtrim6 trim6_ext 0 {trim6*vdd}
+rtrim6 trim6_ext trim6 1k
+
 * CHAIN
 * The including testbench drives settle_ext and joins noise_out to buffer_in.
-xbias vdda 0 0 0 0 0 0 0 0 ibias_noise ibias_buf ibias_amp bias
+xbias vdda 0 trim6 0 0 0 0 0 0 ibias_noise ibias_buf ibias_amp bias
 xsource vdda 0 noise_en ibias_noise noise_out noise_source
 xbuf vdda 0 buffer_in buffer_out ibias_buf fvf_buffer
 xamp vdda 0 buffer_out vcm_amp settle vamp ibias_amp noise_amp

@@ -1,7 +1,13 @@
 * C-2C DAC transfer after a reset, loaded by the comparator
 
+* The midscale dividers and the comparator come from their own files. A configuration that lists
+* them as cells drops these copies.
+.include $ROOT/circuits/midscale.spice
+.include $ROOT/circuits/comparator.spice
+
 .csparam vdd_c={vdd}
-.param tcode=20n tstart=40n tedge=0.2n
+* dac_rst is high for two clock periods, as the synapse holds it.
+.param tcode=20n treset=40n tstart=60n tedge=0.2n
 
 * SUPPLY AND REFERENCES
 vsupply vdd_ext 0 {vdd}
@@ -12,8 +18,8 @@ vrefn_source vrefn_ext 0 {vrefn}
 rrefn vrefn_ext vrefn 5
 
 * CODE SEQUENCE
-* Code 64 is held through the reset and one period after it, then the code counts up from 0,
-* one step per clock period.
+* Code 64 is held through the reset (2 ns to 42 ns) and one period after it, then the code counts
+* up from 0 at tstart, one step per clock period.
 vbit6 bit6 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
 vbit5 bit5 0 pulse(0 {vdd} {tstart+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
 vbit4 bit4 0 pulse(0 {vdd} {tstart+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
@@ -21,7 +27,7 @@ vbit3 bit3 0 pulse(0 {vdd} {tstart+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*
 vbit2 bit2 0 pulse(0 {vdd} {tstart+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
 vbit1 bit1 0 pulse(0 {vdd} {tstart+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
 vbit0 bit0 0 pulse(0 {vdd} {tstart+tcode} {tedge} {tedge} {tcode-tedge} {2*tcode})
-vreset reset_src 0 pulse(0 {vdd} 2n {tedge} {tedge} {tcode} 1)
+vreset reset_src 0 pulse(0 {vdd} 2n {tedge} {tedge} {treset} 1)
 
 rbit6 bit6 bit6_in 100
 rbit5 bit5 bit5_in 100
@@ -64,13 +70,16 @@ cspin spin 0 5f  ; synapse input, estimate
 .control
 set num_threads=1
 save vdac vcm_dac vcm_amp xdut.node0 xdut.node1 xdut.node2 xdut.node3 xdut.node4 xdut.node5
-tran 0.1n 2600n
+tran 0.1n 2620n
 linearize vdac vcm_dac vcm_amp xdut.node0 xdut.node1 xdut.node2 xdut.node3 xdut.node4 xdut.node5
 set sweep = $curplot
 
-* reset settling, just before dac_rst falls
-let index = 220
+* reset settling
+* The comparator clocks through the reset, and its precharge edge at 40 ns kicks vdac 2 ns before
+* dac_rst falls. Settling from the disturbed start is read just before that edge, and what the
+* ladder holds at release is read just before dac_rst falls.
 let errors = vector(7)
+let index = 399
 let errors[0] = abs(vdac[index] - vcm_dac[index])
 let errors[1] = abs(v(xdut.node0)[index] - vcm_dac[index])
 let errors[2] = abs(v(xdut.node1)[index] - vcm_dac[index])
@@ -78,31 +87,30 @@ let errors[3] = abs(v(xdut.node2)[index] - vcm_dac[index])
 let errors[4] = abs(v(xdut.node3)[index] - vcm_dac[index])
 let errors[5] = abs(v(xdut.node4)[index] - vcm_dac[index])
 let errors[6] = abs(v(xdut.node5)[index] - vcm_dac[index])
-let settle = vecmax(errors)
-let reset_error = 1000*settle
-let vcm_release = 1000*vcm_dac[index]
+let reset_error = 1000*vecmax(errors)
 echo "reset_error_mv = $&reset_error"
+
+let index = 420
+let errors[0] = abs(vdac[index] - vcm_dac[index])
+let errors[1] = abs(v(xdut.node0)[index] - vcm_dac[index])
+let errors[2] = abs(v(xdut.node1)[index] - vcm_dac[index])
+let errors[3] = abs(v(xdut.node2)[index] - vcm_dac[index])
+let errors[4] = abs(v(xdut.node3)[index] - vcm_dac[index])
+let errors[5] = abs(v(xdut.node4)[index] - vcm_dac[index])
+let errors[6] = abs(v(xdut.node5)[index] - vcm_dac[index])
+let release_error = 1000*vecmax(errors)
+let vcm_release = 1000*vcm_dac[index]
+echo "release_error_mv = $&release_error"
 echo "vcm_dac_release_mv = $&vcm_release"
 
-* inner node parasitics, the estimate plus the reset switch's junction and overlap
-let cp_node0 = 1e15*(@c.xdut.cpar0[capacitance] + @m.xdut.xreset0.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset0.msky130_fd_pr__nfet_01v8[cgdo])
-let cp_node1 = 1e15*(@c.xdut.cpar1[capacitance] + @m.xdut.xreset1.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset1.msky130_fd_pr__nfet_01v8[cgdo])
-let cp_node2 = 1e15*(@c.xdut.cpar2[capacitance] + @m.xdut.xreset2.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset2.msky130_fd_pr__nfet_01v8[cgdo])
-let cp_node3 = 1e15*(@c.xdut.cpar3[capacitance] + @m.xdut.xreset3.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset3.msky130_fd_pr__nfet_01v8[cgdo])
-let cp_node4 = 1e15*(@c.xdut.cpar4[capacitance] + @m.xdut.xreset4.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset4.msky130_fd_pr__nfet_01v8[cgdo])
-let cp_node5 = 1e15*(@c.xdut.cpar5[capacitance] + @m.xdut.xreset5.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xreset5.msky130_fd_pr__nfet_01v8[cgdo])
-echo "cp_node0_ff = $&cp_node0"
-echo "cp_node1_ff = $&cp_node1"
-echo "cp_node2_ff = $&cp_node2"
-echo "cp_node3_ff = $&cp_node3"
-echo "cp_node4_ff = $&cp_node4"
-echo "cp_node5_ff = $&cp_node5"
+* The inner nodes' parasitic is not read here: on the extracted netlist it is wiring capacitors and
+* renumbered devices. `signoff extract signoff/dac.toml dac` writes it to build/extracted/dac.spice.
 
-* settled level per code, 2 ns before the next code
+* settled level per code, 2 ns before the next code (tstart = 60 ns is index 600)
 let levels = vector(128)
 let code = 0
 while code lt 128
-  let index = 400 + 200*code + 180
+  let index = 600 + 200*code + 180
   let levels[code] = vdac[index]
   let code = code + 1
 end

@@ -18,67 +18,61 @@ xinvn0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * BOTTOM PLATE DRIVERS
 * Each driver inverts the inverted bit, so a set bit puts its plate at vrefp and a larger code raises out.
-xdrvp6 plate6 codeb6 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn6 plate6 codeb6 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp5 plate5 codeb5 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn5 plate5 codeb5 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp4 plate4 codeb4 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn4 plate4 codeb4 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp3 plate3 codeb3 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn3 plate3 codeb3 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp2 plate2 codeb2 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn2 plate2 codeb2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp1 plate1 codeb1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn1 plate1 codeb1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xdrvp0 plate0 codeb0 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xdrvn0 plate0 codeb0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Four times the first cut's width, for the larger units.
+xdrvp6 plate6 codeb6 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn6 plate6 codeb6 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp5 plate5 codeb5 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn5 plate5 codeb5 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp4 plate4 codeb4 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn4 plate4 codeb4 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp3 plate3 codeb3 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn3 plate3 codeb3 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp2 plate2 codeb2 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn2 plate2 codeb2 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp1 plate1 codeb1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn1 plate1 codeb1 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xdrvp0 plate0 codeb0 vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xdrvn0 plate0 codeb0 vrefn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 
 * LADDER
-* Bit capacitors are a unit less the inner node parasitic (4.6 fF with the reset switch), so the
-* series capacitors and the termination stay whole units and the ladder stays binary.
-xbit6 out plate6 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit5 node5 plate5 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit4 node4 plate4 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit3 node3 plate3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit2 node2 plate2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit1 node1 plate1 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xbit0 node0 plate0 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xseries5a out node5 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries5b out node5 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries4a node5 node4 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries4b node5 node4 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries3a node4 node3 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries3b node4 node3 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries2a node3 node2 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries2b node3 node2 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries1a node2 node1 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries1b node2 node1 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries0a node1 node0 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xseries0b node1 node0 sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-xterm node0 vrefn sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
-
-* PARASITIC ESTIMATES
-* Series capacitor bottom plates, straps and dummy fringe, estimated until extraction. The dummy
-* ring is grounded and loads only the top plates of the edge units, by under 0.3 fF each. The reset
-* switch adds its own junction and overlap, about 2 fF more.
-cpar5 node5 vss 2.6f
-cpar4 node4 vss 2.6f
-cpar3 node3 vss 2.6f
-cpar2 node2 vss 2.6f
-cpar1 node1 vss 2.6f
-cpar0 node0 vss 2.6f
-cpar_out out vss 0.8f  ; top plate straps and dummy fringe
+* Units of 12 x 12 um (300 fF) keep the comparator, reset switch and wiring on out to a few percent
+* of the step. Bit capacitors are a unit less the inner-node parasitic Cp, so the series capacitors
+* and the termination stay whole units. Cp is about 19 fF on the extracted layout: the series
+* capacitors' bottom plates, the jumpers, and the reset switch's junction and overlap. MIM corners
+* move the compensation while Cp stays, so the bit capacitors are centred between slow and fast.
+* layout/dac.py draws the same sizes, and its extraction supplies the wiring.
+xbit6 out plate6 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit5 node5 plate5 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit4 node4 plate4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit3 node3 plate3 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit2 node2 plate2 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit1 node1 plate1 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xbit0 node0 plate0 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xseries5a out node5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries5b out node5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries4a node5 node4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries4b node5 node4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries3a node4 node3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries3b node4 node3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries2a node3 node2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries2b node3 node2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries1a node2 node1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries1b node2 node1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries0a node1 node0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xseries0b node1 node0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xterm node0 vrefn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * RESET SWITCHES
 * The switches sit in a p-well of their own (deep n-well) tied to vrefn, the lowest level a ladder
 * node reaches. With the bulk at vss the body effect leaves them subthreshold at slow and cold, and
-* with the bulk at vcm_dac the junctions of nodes below midscale leak nanoamps at fast.
-xreset6 out dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset5 node5 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset4 node4 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset3 node3 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset2 node2 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset1 node1 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xreset0 node0 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* with the bulk at vcm_dac the junctions of nodes below midscale leak nanoamps at fast. W = 10 for the
+* ladder of 300 fF units and the synapse's 40 ns pulse (benches/dac.sp, reset_error_mv).
+xreset6 out dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset5 node5 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset4 node4 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset3 node3 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset2 node2 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset1 node1 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xreset0 node0 dac_rst vcm_dac vrefn sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 .ends dac

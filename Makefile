@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/rudder.toml
 IVERILOG ?= iverilog
 
-.PHONY: all setup logic channel test pytest signoff clean
+.PHONY: all setup logic layout layout-png channel test pytest signoff clean
 
 all: logic
 
@@ -15,15 +15,28 @@ setup:
 	python3 -m pip install -q --disable-pip-version-check pytest==9.2.0
 
 # LOGIC FOR CO-SIMULATION
-logic: build/channel_logic.vvp
+logic: build/channel_logic.vvp build/channel_sequence_logic.vvp
 
 build/channel_logic.vvp: rtl/synapse.sv benches/channel_logic.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -s channel_logic -o $@ $^
 
+build/channel_sequence_logic.vvp: rtl/synapse.sv benches/channel_sequence_logic.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -s channel_sequence_logic -o $@ $^
+
+# LAYOUT
+# The DAC, drawn by its klayout.db script. The PNG in doc/ is drawn from that GDS and committed.
+layout:
+	@mkdir -p build/layout
+	python3 layout/dac.py build/layout/dac.gds
+
+layout-png: layout
+	python3 layout/png.py build/layout/dac.gds doc/dac_layout.png dac
+
 # MAIN JOB
 # The whole channel at the typical corner, printing every pattern's spin.
-channel: setup logic
+channel: setup logic layout
 	signoff sim $(CONFIG) channel --corner tt | tee build/channel_tt.txt
 	@grep -h "channel pattern" build/signoff/rudder.sim.channel/spec/channel/tt/run.log
 
@@ -35,7 +48,7 @@ test: setup
 pytest:
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -o pipefail; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/scratch_*) continue;; esac; \
@@ -46,3 +59,11 @@ signoff: logic
 
 clean:
 	rm -rf build
+
+# THRESHOLD AT HALF THE STEP
+# Outside CI: the trip code at tt with the evaluation step at 0.05 ns and at 0.025 ns, which must agree.
+.PHONY: threshold-halfstep
+threshold-halfstep:
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --at max_step=5e-11,2.5e-11 \
+	  --out build/signoff/threshold_halfstep | tee build/threshold_halfstep.txt

@@ -53,7 +53,7 @@ xmidscale vrefp vrefn 0 vcm_dac vcm_amp midscale
 cwire_vdac vdac 0 10f  ; route from the array to the comparator, estimate
 
 * COMPARATOR LOAD
-* en stays low, so the comparator holds its precharge state while the clock runs.
+* en stays low, so the StrongARM stage clocks and kicks vdac as in operation while the latch holds.
 vclock clk_src 0 pulse({vdd} 0 10n {tedge} {tedge} {0.5*tcode-tedge} {tcode})
 rclock clk_src clk 100
 ren en 0 100

@@ -13,10 +13,11 @@ vrefn_source vrefn_ext 0 {vrefn}
 rrefn vrefn_ext vrefn 5
 
 * CODE 64 AND REFRESH
-* dac_rst is high for two cycles at the start and again every 1024 cycles, as the synapse drives it.
+* dac_rst is high for the first two cycles and again every 1024 cycles, as the synapse drives it.
+* It starts high, so the operating point holds the ladder at vcm_dac as the synapse's reset does.
 vhigh high_src 0 {vdd}
 vlow low_src 0 0
-vreset reset_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {2*tclk-tedge} {period})
+vreset reset_src 0 pulse({vdd} 0 {2*tclk} {tedge} {tedge} {period-2*tclk-tedge} {period})
 
 rbit6 high_src bit6_in 100
 rbit5 low_src bit5_in 100

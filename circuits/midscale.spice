@@ -8,13 +8,15 @@ xrdac2 rdac1 vcm_dac vss sky130_fd_pr__res_high_po w=0.35 l=91.5
 xrdac3 vcm_dac rdac3 vss sky130_fd_pr__res_high_po w=0.35 l=91.5
 xrdac4 rdac3 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=91.5
 
-* vcm_amp sits 22 mV below midscale. The reset switches' gate overlap pulls every ladder node down
-* by about that much when dac_rst falls, so the comparator still splits at code 64. Raising vcm_dac
-* instead would cost the switches overdrive that they lack at slow and cold.
-xramp1 vrefp ramp1 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xramp2 ramp1 vcm_amp vss sky130_fd_pr__res_high_po w=0.35 l=96
-xramp3 vcm_amp ramp3 vss sky130_fd_pr__res_high_po w=0.35 l=87
-xramp4 ramp3 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=87
+* After a refresh the ladder sits 11 to 22 mV below midscale (slow to fast), mostly from the reset
+* switches' gate overlap as dac_rst falls, and the comparator trips with vdac about 3 mV under vamp.
+* vcm_amp sits 13 mV low to match, so the trip point stays within a code of 64 at every corner
+* in the threshold bench. Raising vcm_dac instead would cost the switches overdrive that they lack
+* at slow and cold.
+xramp1 vrefp ramp1 vss sky130_fd_pr__res_high_po w=0.35 l=94.2
+xramp2 ramp1 vcm_amp vss sky130_fd_pr__res_high_po w=0.35 l=94.2
+xramp3 vcm_amp ramp3 vss sky130_fd_pr__res_high_po w=0.35 l=88.8
+xramp4 ramp3 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=88.8
 
 * DECOUPLING
 xdecouple_dac vcm_dac vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5

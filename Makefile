@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/rudder.toml
 IVERILOG ?= iverilog
 
-.PHONY: all setup logic layout layout-png channel test pytest signoff clean
+.PHONY: all setup logic layout layout-png channel test pytest signoff crossings clean
 
 all: logic
 
@@ -56,6 +56,13 @@ signoff: logic layout
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# CROSSINGS
+# Outside CI: each block's short bench at the crossings of the specification's ranges, written to
+# doc/crossings.rst, failures too.
+crossings: setup logic layout
+	cat signoff/rudder.toml benches/crossing_corners.toml > build/crossings.toml
+	python3 benches/crossings.py 4
 
 clean:
 	rm -rf build

@@ -11,6 +11,14 @@ BLOCK_BENCHES = ["bias_startup", "buffer", "buffer_loop", "amp", "amp_loop", "no
                  "dac", "comparator"]
 CHAIN_BENCHES = ["buffer", "buffer_loop", "amp", "amp_loop", "amp_thd", "noise"]
 
+# Figures copied beside the rows, where a row needs mismatch runs or a margin matters
+FIGURES = {
+    "dac": ["inl_lsb"],
+    "release": ["peak_mv"],
+    "buffer": ["window_low_margin_mv", "window_high_margin_mv"],
+    "bias_startup": ["start_time_us"],
+}
+
 # CASES
 # name, condition, signoff sim arguments, benches
 CASES = [
@@ -28,6 +36,14 @@ CASES = [
 ]
 
 
+def figures(bench, output):
+    """The named figures from the first line that signoff sim prints, as it printed them."""
+    first = output.splitlines()[0] if output.strip() else ""
+    printed = dict(item.split("=", 1) for item in first.partition(": ")[2].split(", ") if "=" in item)
+    return [f"{name} = {printed[name]} (figure, not a row)" for name in FIGURES.get(bench, [])
+            if name in printed]
+
+
 def run_bench(bench):
     """Every case of one bench in turn, since the cases share the bench's run folder."""
     results = []
@@ -37,7 +53,8 @@ def run_bench(bench):
         command = ["signoff", "sim", CONFIG, bench, "--samples", "0"] + arguments
         done = subprocess.run(command, capture_output=True, text=True)
         rows = [line[4:] for line in done.stdout.splitlines() if line.startswith("row ")]
-        if done.returncode != 0 or not rows:
+        rows += figures(bench, done.stdout)
+        if not rows:
             tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
             rows.append(f"run failed (exit {done.returncode}): {tail[0]}")
         results.append((name, condition, bench, rows))
@@ -80,7 +97,8 @@ def main(argv):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         results = [item for chunk in pool.map(run_bench, benches) for item in chunk]
     write_table(results)
-    failed = [item for item in results if any(row.startswith("run failed") for row in item[3])]
+    failed = [item for item in results
+              if any(row.startswith("run failed") or ", missed" in row for row in item[3])]
     return 1 if failed else 0
 
 

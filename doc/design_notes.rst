@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met while designing the first cut, with its cause and fix.
-Every figure here is from the schematic, from ``signoff sim`` runs at the
-corner named, on 2026-12-20. Each section names the benches its figures come
+Each failure met while designing, with its cause and fix. The first part
+covers the first cut and the second part the work that closed the corners and
+mismatch and drew the DAC. Figures in the first part are from the schematic,
+from ``signoff sim`` runs at the corner named, on 2026-12-20. Each section names the benches its figures come
 from. A figure of a version that was later changed was taken on that version,
 so it cannot be reproduced from the committed tree. Figures from design-time
 decks that were not kept (start-up ramps, node capacitance, switch charge) are
@@ -172,3 +173,125 @@ spin, used while the blocks were designed, which was not kept.
 - **Reset at time zero.** A reset input that starts low has no falling edge,
   so the synapse's asynchronous reset never fired in co-simulation. The
   testbench drives rst_n from unknown to low at time zero.
+
+Corners, mismatch and the drawn DAC
+===================================
+
+Figures in this part are from ``signoff sim`` runs at the corner named, on
+2026-12-20, on the schematic unless they say extracted (the DAC simulated from
+its drawn layout, capacitance only). Runs made while other blocks were still
+changing are marked as such. The final figures of every row are those of the
+CI run in the README.
+
+Settle release
+--------------
+
+Figures are from ``release``, ``amp_thd`` and a design-time variant of
+``release`` with ideal switches, which was not kept.
+
+- **Lobe after settle falls.** vamp moved by -203, +178 and -502 mV at tt,
+  slow and fast and took 162, 205 and 115 ns to come back within 1 LSB. With
+  ideal switches there is no transient at all, so it is all switch charge.
+  Most of it is left on the summing node and its 490 ohm neighbour rather
+  than on Cin (sum sat 29 mV off after the edges at tt), and charge there is
+  cleared through Rf, so it weighs about 28 times more at the output. The
+  dummies had been sized for the residual 1 us after release, which comes
+  from Cin, and their small inverter turned them on about 1 ns after the main
+  switches turned off.
+- **Fix.** The dummy inverter is sized to trip high (pfet 16 um, nfet 1 um),
+  so the dummies turn on while the main switches turn off, the Rin-side dummy
+  is 34 um and the top-plate dummy 0.18 um long. The lobe is now +171, +216
+  and +41 mV, back within 1 LSB after 133, 180 and 77 ns (``release``).
+- **No sizing cancels it at every corner.** The main switch has about 0.15 V
+  of overdrive at slow and 0.7 V at fast, so the share of its charge that
+  lands on the summing node moves with corner. A 41 um dummy recovered faster
+  (152, 10 and 108 ns) but left lobes of opposite sign at slow and fast. We
+  kept 34 um, which pushes vamp up at every corner, so the decision is always
+  pushed towards 0 and the channel sequence can test the wrong side at every
+  corner.
+- **Hold after settle.** The synapse keeps cmp_en low for 12 cycles (240 ns)
+  after settle falls, against 180 ns at slow. The amplifier's residual 1 us
+  after release is now -2.2, -4.2 and +0.5 mV (``amp_thd``), under 1 LSB.
+
+Trip point
+----------
+
+Figures are from ``threshold``, ``comparator`` and ``dac``, with the drawn DAC.
+
+- **Ladder captured with the comparator idle.** With cmp_en low the
+  comparator sat in precharge through every ladder reset, and its gate charge
+  changed once it clocked again. The StrongARM stage now clocks at all times
+  and en gates only the set-reset latch, which holds the spin as a pair of
+  inverters while en is low. en must change while clk is high, which the
+  synapse's registered cmp_en does. With 300 fF units, an idle comparator
+  would now move the trip point by only 0.1 to 0.5 code, so the larger DAC
+  removed most of the shift on its own.
+- **vcm_amp re-centred.** After a refresh the ladder sits 11 to 22 mV below
+  midscale, and the comparator trips with vdac about 3 mV under vamp. The
+  vcm_amp tap moved from 22 mV to 13 mV below midscale, which leaves the trip
+  point at 64.06, 63.06 and 64.94 at tt, slow and fast. Over 20 mismatch
+  seeds at tt the mean is 63.64 and the sigma 1.07 code.
+- **Slow bracket sweep.** A step held at 0.05 ns costs about 3 ms of CPU per
+  step on the whole chain, and breakpoints made it slower. The bench starts
+  from the synapse's reset state and takes each fine stair once, about a
+  minute a run.
+- **Stairs of kilovolts.** An off-by-one in the cycle timing read one cycle's
+  vdac against the next cycle's decision. The deck now refuses a stair scale
+  over 5 V per LSB.
+- **Stair scale from the mean step.** The fine stairs were first scaled by
+  the mean DAC step over the sweep, which is wrong wherever the local step
+  differs. They are scaled by the step between the two bracketing codes.
+- **Schematic DAC not monotonic.** The ladder is compensated for the 15 to
+  19 fF found on the drawn inner nodes, and the schematic carries no estimate
+  of it, so its 63 to 64 step is -5.2 mV and the trip point jumps across 64.
+  Only the drawn DAC is simulated in the channel configuration.
+- **Half step.** ``make threshold-halfstep`` gave 64.062 at 0.05 ns and
+  64.062 at 0.025 ns at tt.
+
+DAC resized and drawn
+---------------------
+
+Figures are from ``dac``, on the extracted layout unless named schematic.
+
+- **Step 19 % short.** The units grew from 4.81 um to 12 um (about 300 fF),
+  the drivers to 3.36 and 1.68 um and the reset switches to 10 um. The step
+  is 6.45, 6.50 and 6.39 mV at tt, slow and fast. At fast it is only 1 %
+  above the 6.33 mV floor of the step row, because the comparator and wiring
+  do not shrink with the MIM corner.
+- **Clocked comparator cost step and release.** Once the comparator clocked
+  through the reset, the step fell by about 1.1 % and 0.95 mV was left on
+  the ladder at release at slow, which moved us from 11 um to 12 um units and
+  to 10 um switches.
+- **Compensation target.** The extracted inner-node capacitance (10.9 to
+  11.8 fF of wiring and about 7 fF of reset switch) was larger than the
+  schematic estimate, and with 11 um units the major-carry step was off by up
+  to +0.8 LSB at fast. The bit capacitors are re-centred on the extracted
+  netlist, and the worst INL over 20 seeds is 0.33 LSB.
+- **Routing plan.** A shared routing channel would have loaded each inner
+  node differently (5 to 12 fF by hand). Each bit has a row of its own, and
+  nodes are joined by short jumpers between neighbouring units, within
+  0.7 fF of each other.
+- **Latch-up rule in Magic.** The vrefp n-well cut the driver nfets off from
+  the inverters' substrate tap (LU.2). A second vss tap column stands beside
+  them.
+- **Reset diffusion in the ring.** The first 10 um reset switch of bit 6 ran
+  into the n-well ring around the deep n-well. The slice is now anchored at
+  its top edge.
+- **Extraction of the top plate.** Magic also extracts each unit's metal 4
+  over its metal 3 as a capacitor of about 14 fF beside the MIM (4.7 %),
+  which we believe counts the same plates twice because the MIM layer lies
+  between them. It scales with unit area, so the ratios hold.
+
+DAC hold
+--------
+
+Figures are from ``dac_hold``, extracted, at fast.
+
+- **Ladder captured at a sagging midscale.** The first version started the
+  ladder at 0 V and reset it for 40 ns. The reset shares charge between about
+  6 pF of ladder and the 3 pF decoupling of vcm_dac, which recovers through
+  the divider in microseconds, so code 64 read 0.615 V after the first reset
+  and 0.723 V after the second. The bench now starts with dac_rst high, as the
+  synapse's reset holds it, and the drift between refreshes is 0.10 LSB.
+  In operation rst_n is held low for at least 10 us, which covers the same
+  recovery.

@@ -164,3 +164,143 @@ Second review
      - rst_n must stay low for at least 10 us after vdda and the references
        are valid. The datasheet states it.
      - ``channel`` starts from 0 V with that minimum at every corner.
+
+Review of the first landing
+---------------------------
+
+The first whole channel was reviewed by reading every circuit and bench and
+the channel's waveforms at tt, and by a few short decks (the comparator's trip
+point along a slow ramp at two time steps, the whole chain's trip point over
+codes 60 to 72 at each corner, and the bias from 1 ms supply ramps). The
+failing-case figures below are from those review decks, which are not part of
+the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - When settle falls, vamp dips about 200 mV and needs about 150 ns to
+       come back within 1 LSB, while cmp_en rises on the same clock edge. A
+       pattern 12 LSB below threshold applied then reads 1 for about 100 ns.
+     - serious
+     - The dummy switches turn on as the main switches turn off and are
+       resized, which shrinks the lobe at tt and fast but not at slow. The
+       synapse keeps cmp_en low for 32 cycles (640 ns) after settle falls,
+       against a worst recovery of 386 ns over the corners and crossings.
+     - ``release`` at every corner, with the project row that vamp is back
+       within 1 LSB before cmp_en rises. ``channel_sequence`` applies a
+       pattern on the wrong side on the first cycle with cmp_en high after
+       reset, after each noise_en edge and after the refresh.
+   * - L2
+     - The ladder is captured while the comparator idles, and the
+       comparator's gate charge moves the floating DAC output by about 26 mV
+       once it clocks again, so the trip point sits 2.5 to 7.5 LSB above
+       code 64.
+     - serious
+     - The StrongARM stage clocks at all times and cmp_en gates only the
+       set-reset latch, so the ladder is captured with the comparator in its
+       operating state. The larger DAC of L3 removes most of what remained,
+       and vcm_amp is re-centred for the rest.
+     - ``threshold`` at every corner, with the project row that the trip
+       point lies within 2 LSB of code 64, and with 20 mismatch seeds at tt.
+       The model's threshold row compares against the same sweep (not built
+       yet).
+   * - L3
+     - The DAC step is 5.6 to 5.8 mV against 7.03 mV, because the comparator,
+       reset switches and wiring load a ladder with 46 fF units.
+     - serious
+     - Units of about 300 fF (12 um), with the drivers and reset switches
+       resized. A project row holds the step within 10 % of 7.03 mV.
+     - ``dac`` prints lsb_mv at every corner on the extracted layout.
+   * - L4
+     - With a time step that may reach 0.5 ns, ngspice resolves a StrongARM
+       decision within about 11 mV of its trip point wrongly or toggling.
+     - serious
+     - Every bench that reads decisions within a few LSB of threshold limits
+       the step to 0.05 ns through each evaluation.
+     - ``threshold``, and ``make threshold-halfstep``, which repeats it at
+       half the step.
+   * - L5
+     - The comparator's random offset was never simulated.
+     - minor
+     - The threshold bench runs with 20 mismatch seeds at tt.
+     - ``threshold`` with 20 seeds, and its spread row.
+   * - L6
+     - The first refresh comes after the channel run ends, so no refresh has
+       run on transistors.
+     - minor
+     - A second channel run through the first refresh.
+     - ``channel_sequence`` at every corner, with vamp's move across the
+       refresh as a project row.
+   * - L7
+     - The bias starts only from a supply ramp, and a loop that collapses
+       while the supply is up stays off.
+     - minor
+     - Starts from 1 ms ramps recorded among the crossings, and the rule
+       stated in the README's use rules.
+     - ``make crossings`` (slow_ramp_1ms and fast_ramp_1ms).
+   * - L8
+     - The spin holds the latch's power-up state through reset and settle.
+     - minor
+     - Stated in the README's use rules.
+     - README use rules. The datasheet will repeat it.
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Holding cmp_en low after settle moves the first enabled evaluation
+       past the point where the channel testbench judges pattern 0, which is
+       then judged on the latch's power-up state.
+     - serious
+     - The channel testbenches start their patterns on the cycle on which
+       cmp_en rises, and count a pattern wrong unless an evaluation with
+       cmp_en high falls between applying and judging it.
+     - ``channel`` and ``channel_sequence``.
+   * - P2
+     - A model that takes its trip point from the chain sweep that its
+       threshold row compares against can never fail that row.
+     - serious
+     - The model's threshold will follow from block runs (the DAC's levels
+       with its clocked comparator load, vamp's quiescent level and the
+       comparator's own trip point) and be compared with the chain sweep of
+       ``threshold``.
+     - The model's threshold row at every corner (not built yet).
+   * - P3
+     - A first Miller capacitor three times too large leaves K at slow near
+       the 6e6 limit, so the model fault would be caught by chance.
+     - serious
+     - The model fault will be a ten times larger capacitor, checked at slow
+       before its entry is committed.
+     - fault_circuit_model (not built yet).
+   * - P4
+     - The spins change after the falling clock edge, so the path from spins
+       to the registered code has half a cycle less the comparator's resolve
+       time, and a flow with no input delay passes it.
+     - serious
+     - An input delay on spins of half the period plus the comparator's
+       resolve time at slow in the flow's constraints.
+     - synapse_flow (not built yet).
+   * - P5
+     - A layout fault aimed at the INL row voids the run instead of failing
+       it, because the dac bench reaches inner ladder nodes by name.
+     - serious
+     - The missing-via fault is judged by LVS, and the inner ladder nodes are
+       labelled in the top cell.
+     - fault_layout in ``signoff/dac.toml``, and ``dac`` on the extracted
+       netlist.

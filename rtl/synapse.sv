@@ -19,7 +19,7 @@ module synapse (
   localparam logic [6:0] MIDSCALE      = 7'd64;
   localparam int         RESET_CYCLES  = 2;     // dac_rst width after a reset or refresh
   localparam int         SETTLE_CYCLES = 128;
-  localparam int         HOLD_CYCLES   = 12;    // cmp_en low after settle falls
+  localparam int         HOLD_CYCLES   = 32;    // cmp_en low after settle falls
   localparam int         REFRESH_CYCLES = 1024;
 
   // RESET SYNCHRONISER
@@ -136,17 +136,18 @@ module synapse (
     else if (settle_count != 0)            settle_count <= settle_count - 8'd1;
 
   // HOLD AFTER SETTLE
-  // The amplifier takes up to about 180 ns at slow to come back within 1 LSB
-  // after settle falls, so cmp_en stays low for 240 ns after it.
+  // The amplifier takes up to about 390 ns to come back within 1 LSB after
+  // settle falls (slow transistors with low passives), so cmp_en stays low
+  // for 640 ns after it.
   logic       settle_next;
-  logic [3:0] hold_count;
+  logic [5:0] hold_count;
 
   assign settle_next = (settle_count != 0) || settle_start || from_reset;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)          hold_count <= 4'(HOLD_CYCLES);
-    else if (settle_next)  hold_count <= 4'(HOLD_CYCLES);
-    else if (hold_count != 0) hold_count <= hold_count - 4'd1;
+    if (!reset_n)          hold_count <= 6'(HOLD_CYCLES);
+    else if (settle_next)  hold_count <= 6'(HOLD_CYCLES);
+    else if (hold_count != 0) hold_count <= hold_count - 6'd1;
 
   // OUTPUT REGISTERS
   always_ff @(posedge clk or negedge reset_n)

@@ -1,62 +1,20 @@
 rudder-spin channel: 32 neighbour patterns from a supply ramp, noise source off
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/channel_fixture.spice
 
-* SUPPLIES AND REFERENCES
-* Everything ramps from 0 V in 1 us; rst_n is held low for 10 us after that.
-vsupply_a vdda_pin 0 pwl(0 0 1u {vdd})
-rsupply_a vdda_pin vdda 2
-vsupply_d vdd_pin 0 pwl(0 0 1u {vdd})
-rsupply_d vdd_pin vdd 2
-vref_p vrefp_pin 0 pwl(0 0 1u {vrefp})
-rref_p vrefp_pin vrefp 10
-vref_n vrefn_pin 0 pwl(0 0 1u {vrefn})
-rref_n vrefn_pin vrefn 10
-
-* CLOCK
-vclock clock_pin 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
-rclock clock_pin clock_in 50
-xclock_buffer clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-
-* SYNAPSE IN CO-SIMULATION
-aclock_bridge [clk] [clk_logic] clock_bridge
-.model clock_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-aspin_bridge [spin_load] [spin_logic] spin_bridge
-.model spin_bridge adc_bridge in_low={0.2*vdd} in_high={0.8*vdd}
-
+* SYNAPSE
 alogic [clk_logic spin_logic]
 + [code6_l code5_l code4_l code3_l code2_l code1_l code0_l dac_rst_l cmp_en_l settle_l noise_en_l]
 + channel_logic
 .model channel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/channel_logic.vvp"]
 
-aout_bridge [code6_l code5_l code4_l code3_l code2_l code1_l code0_l dac_rst_l cmp_en_l settle_l noise_en_l]
-+ [code6_r code5_r code4_r code3_r code2_r code1_r code0_r dac_rst_r cmp_en_r settle_r noise_en_r]
-+ out_bridge
-.model out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
-
-* OUTPUT BUFFERS OF THE SYNAPSE
-xb6 code6_r 0 0 vdd vdd code6 sky130_fd_sc_hd__buf_2
-xb5 code5_r 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
-xb4 code4_r 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
-xb3 code3_r 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-xb2 code2_r 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xb1 code1_r 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xb0 code0_r 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xbrst dac_rst_r 0 0 vdd vdd dac_rst sky130_fd_sc_hd__buf_2
-xben cmp_en_r 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-xbset settle_r 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
-xbnoise noise_en_r 0 0 vdd vdd noise_en sky130_fd_sc_hd__buf_2
-
-* CHANNEL
-xchannel vdda vdd 0 vrefp vrefn 0 0 0 0 0 0 0
-+ noise_en clk cmp_en settle code6 code5 code4 code3 code2 code1 code0 dac_rst spin channel
-
-* SPIN LOAD
-* The spin drives the synapses of eight neighbours; one buffer input stands in.
-xspin_load spin 0 0 vdd vdd spin_load sky130_fd_sc_hd__buf_2
-
 .control
 set num_threads=1
+
+* XSPICE bridges make ngspice cut trtol to 1 unless xtrtol is set. 7 is its default, the same
+* truncation error control as every bench without co-simulation, and halves the run time.
+set xtrtol=7
 save v(spin) v(xchannel.vamp) v(xchannel.vdac) v(vdda_pin) v(vdd_pin) v(vrefp_pin) v(vrefn_pin)
 + i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)
 tran 2n 23.6u

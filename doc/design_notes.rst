@@ -209,9 +209,15 @@ Figures are from ``release``, ``amp_thd`` and a design-time variant of
   kept 34 um, which pushes vamp up at every corner, so the decision is always
   pushed towards 0 and the channel sequence can test the wrong side at every
   corner.
-- **Hold after settle.** The synapse keeps cmp_en low for 12 cycles (240 ns)
-  after settle falls, against 180 ns at slow. The amplifier's residual 1 us
-  after release is now -2.2, -4.2 and +0.5 mV (``amp_thd``), under 1 LSB.
+- **Hold after settle too short at the crossings.** The synapse first kept
+  cmp_en low for 12 cycles (240 ns) after settle falls, against 180 ns at
+  slow. ``make crossings`` then found 307 ns at fast transistors with 1.62 V
+  and 386 ns at slow transistors with low passives, where the lobe reaches
+  270 and 300 mV. The hold is now 32 cycles (640 ns), and the fast case at
+  1.62 V is a row of its own on ``release``. The other case cannot be a row
+  (see the pending list), so the crossings keep it.
+- **Residual after release.** The amplifier's residual 1 us after release is
+  now -2.2, -4.2 and +0.5 mV at tt, slow and fast (``amp_thd``), under 1 LSB.
 
 Trip point
 ----------
@@ -295,3 +301,21 @@ Figures are from ``dac_hold``, extracted, at fast.
   synapse's reset holds it, and the drift between refreshes is 0.10 LSB.
   In operation rst_n is held low for at least 10 us, which covers the same
   recovery.
+
+Channel runs
+------------
+
+Figures are from ``channel`` and ``channel_sequence`` at tt.
+
+- **Run time doubled.** With the comparator clocking in every cycle the
+  channel run grew from 3.6 to 6.6 minutes of one thread and the sequence run
+  took 8.5 minutes, over its 8-minute budget. The cause is not the comparator
+  alone. ngspice cuts trtol from 7 to 1 for any deck with XSPICE devices,
+  which the co-simulation bridges are, so the channel decks had seven times
+  tighter truncation error control than every other bench. ``set xtrtol=7``
+  restores the default, gives the same patterns and the same power to five
+  digits, and brings the runs to 3.5 and 5 minutes. ``method=gear`` was
+  slower.
+- **Patterns on the sampling edge.** With patterns 250 ns apart and starting
+  on a clock edge, every other pattern was applied on the edge at which the
+  synapse samples the spins. They are now applied 5 ns off the edge.

@@ -31,8 +31,7 @@ First review
      - serious
      - Follower at about 50 uA (gm near 0.5 mS), with about 0.9 pF at node X.
      - ``buffer_loop`` and ``buffer`` at every corner, with the bottom plate
-       estimate at its high value. Crossing of fast transistors against high
-       MIM: not run yet.
+       estimate at its high value. ``make crossings`` (fast_passives_high).
    * - R2
      - The noise source leaves the follower's input window. Narrow diodes
        need 1.64 V at slow-cold, which pushes the sink into triode, and wide
@@ -41,8 +40,8 @@ First review
      - serious
      - Diode stack referenced to vdda and sized against both edges. The
        follower's devices are wide so that the window top sits near vdda - 1.0 V.
-     - ``buffer`` prints both window margins at every corner. Crossing of fast
-       at 1.62 V and 70 C: not run yet.
+     - ``buffer`` prints both window margins at every corner. ``make
+       crossings`` (fast_low_supply).
    * - R3
      - The ladder is captured at a code other than 64, because code bits and
        dac_rst leave the flops on one edge through unequal buffers, or a
@@ -50,8 +49,9 @@ First review
      - serious
      - The code is held at 64 from one cycle before dac_rst rises until one
        cycle after it falls. A refresh takes priority over the shift freeze.
-     - ``channel``: its first pattern leaves reset straight into code 120. The
-       synapse testbench with a shift across a refresh is not built yet.
+     - ``channel``: its first pattern leaves reset straight into code 120.
+       ``channel_sequence`` runs through the first refresh. The synapse
+       testbench with a shift across a refresh is not built yet.
    * - R4
      - DC steps at the AC-coupled amplifier blind the channel. A noise_en step
        clips vamp for about 11 us, and power-up charges Cin through Rf for
@@ -59,8 +59,9 @@ First review
      - serious
      - Settle switches across Rf and Rin, raised by the synapse for 128 cycles
        after reset and after each noise_en edge, with cmp_en low.
-     - ``channel`` starts from a supply ramp at every corner. A noise_en
-       toggle in the channel run is not built yet.
+     - ``channel`` starts from a supply ramp at every corner.
+       ``channel_sequence`` toggles noise_en and applies patterns 12 LSB from
+       threshold after each edge.
    * - R5
      - A NAND latch behind the output inverters sees both inputs low in every
        precharge, so the spin reads 1 for half of each cycle.
@@ -81,8 +82,10 @@ First review
      - serious
      - Ladder sized for the estimated node capacitance. The estimate is
        replaced by extraction once the DAC is drawn.
-     - ``dac`` with 20 mismatch seeds at every corner, printing each inner
-       node's capacitance. The extracted run waits for the DAC layout.
+     - ``dac`` on the extracted layout with 20 mismatch seeds at every corner,
+       in both configurations. The bench no longer prints each inner node's
+       capacitance, because extraction renumbers the devices that it read.
+       The drawn values are in the design notes.
    * - R8
      - The noise budget left out the sink's shot noise, which raises the
        source density from about 200 to 350 nV/rtHz.
@@ -95,13 +98,14 @@ First review
        refreshes every 4096 cycles.
      - minor
      - Refresh every 1024 cycles.
-     - The DAC hold run at fast over two refresh periods is not built yet.
+     - ``dac_hold`` over two refresh periods at every corner.
    * - R10
      - With one vcm node, the charge dumped at each refresh reaches vamp
        fifty times larger through the amplifier's noise gain.
      - serious
      - Two taps of the divider, vcm_dac and vcm_amp, decoupled apart.
-     - The channel run through a refresh is not built yet.
+     - ``channel_sequence``, with vamp's move across the refresh as a
+       project row.
    * - R11
      - Midrail switches at vcm = 0.9 V have no overdrive at 1.62 V and
        slow-cold, so DAC reset and settle crawl.
@@ -121,15 +125,16 @@ First review
      - minor
      - Bit 6 at about 1.6 times, rows held at trim 0, several bits give the
        highest current.
-     - ``bias_startup`` covers all eight trims. The crossing at trim bit 6
-       and slow-cold is not run yet.
+     - ``bias_startup`` covers all eight trims. ``make crossings``
+       (slow_trim6).
    * - R14
      - StrongARM kickback on the floating DAC node moves the threshold by
        1 to 3 LSB with corner.
      - minor
      - The model's threshold comes from a sweep through the real ladder and
        comparator.
-     - The model and its threshold row are not built yet.
+     - ``threshold`` sweeps the real ladder and comparator at every corner.
+       The model and its threshold row are not built yet.
    * - R15
      - The channel transient dominates CI time.
      - minor

@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/rudder.toml
 IVERILOG ?= iverilog
 
-.PHONY: all setup logic layout layout-png channel test pytest signoff crossings clean
+.PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep clean
 
 all: logic
 
@@ -64,13 +64,12 @@ crossings: setup logic layout
 	cat signoff/rudder.toml benches/crossing_corners.toml > build/crossings.toml
 	python3 benches/crossings.py 4
 
-clean:
-	rm -rf build
-
 # THRESHOLD AT HALF THE STEP
 # Outside CI: the trip code at tt with the evaluation step at 0.05 ns and at 0.025 ns, which must agree.
-.PHONY: threshold-halfstep
-threshold-halfstep:
+threshold-halfstep: layout
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --at max_step=5e-11,2.5e-11 \
+	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --samples 0 --at max_step=5e-11,2.5e-11 \
 	  --out build/signoff/threshold_halfstep | tee build/threshold_halfstep.txt
+
+clean:
+	rm -rf build

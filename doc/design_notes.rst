@@ -252,7 +252,7 @@ Figures are from ``threshold``, ``comparator`` and ``dac``, with the drawn DAC.
   of it, so its 63 to 64 step is -5.2 mV and the trip point jumps across 64.
   Only the drawn DAC is simulated in the channel configuration.
 - **Half step.** ``make threshold-halfstep`` gave 64.062 at 0.05 ns and
-  64.062 at 0.025 ns at tt.
+  64.062 at 0.025 ns at tt, with the drawn DAC and no mismatch.
 
 DAC resized and drawn
 ---------------------
@@ -314,8 +314,10 @@ Figures are from ``channel`` and ``channel_sequence`` at tt.
   which the co-simulation bridges are, so the channel decks had seven times
   tighter truncation error control than every other bench. ``set xtrtol=7``
   restores the default, gives the same patterns and the same power to five
-  digits, and brings the runs to 3.5 and 5 minutes. ``method=gear`` was
-  slower.
+  digits, and brought the runs to 3.5 and 4.9 minutes in design-time copies
+  of the decks. The committed decks took 5.3 and 7.2 minutes with three other
+  runs on the machine, and up to 4.8 and 8.5 minutes in CI with every core
+  busy. ``method=gear`` was slower.
 - **Patterns on the sampling edge.** With patterns 250 ns apart and starting
   on a clock edge, every other pattern was applied on the edge at which the
   synapse samples the spins. They are now applied 5 ns off the edge.

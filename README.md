@@ -20,7 +20,7 @@ Every block is a hand-written transistor circuit, and the DAC core is drawn by a
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone (2026-12-20), which runs `signoff run signoff/rudder.toml` and `signoff run signoff/dac.toml`. Worst means the worst of tt, slow and fast. DAC figures are from its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads.
+All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), which runs `signoff run signoff/rudder.toml` and `signoff run signoff/dac.toml`. Worst means the worst of tt, slow and fast. DAC figures are from its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ All figures below are from one run of `.ci/run` on a clean clone (2026-12-20), w
 | settle release at fast and 1.62 V (a crossing) | at most 640 ns | 307 ns | fast, 1.62 V | schematic |
 | trip point after a refresh | code 62 to 66 | 63.06 to 64.94 | slow, fast | schematic, extracted DAC |
 | trip point spread, 20 seeds | sigma at most 1.5 codes | 1.07 codes | tt | schematic, extracted DAC |
-| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.32 LSB | fast | extracted |
+| DAC end-point INL, 20 seeds at every corner, in both configurations | at most 1.0 LSB | 0.33 LSB | fast | extracted |
 | DAC step | 6.33 to 7.73 mV | 6.39 mV | fast | extracted |
 | DAC drift between refreshes at code 64 | under 1 LSB | 0.10 LSB | tt | extracted |
 | DAC DRC (KLayout and Magic) and LVS (netgen) | clean, match | clean, match | | layout |
@@ -51,7 +51,7 @@ All figures below are from one run of `.ci/run` on a clean clone (2026-12-20), w
 
 The trip point is 64.06, 63.06 and 64.94 at tt, slow and fast, and the DAC step 6.45, 6.50 and 6.39 mV. The settle release leaves a lobe of +168, +216 and +38 mV on vamp at tt, slow and fast, always upwards, so it pushes the decision towards 0. Both planted faults are caught: the follower's bulk on vdda fails buffer_gain at every corner (2.07 dB at fast), and the missing top-plate via of one DAC unit fails LVS.
 
-The whole CI run took 18.5 minutes on 8 cores. One thread at one corner takes about 3.5 minutes for `channel`, 6.3 to 7.2 minutes for `channel_sequence`, 3.3 to 3.7 minutes for `dac_hold`, 1.2 to 1.5 minutes for `threshold` and 0.6 minutes for `release` (times from that run, with every core busy).
+The whole CI run took 25.7 minutes on 8 cores. With every core busy there, one run at one corner took 4.6 to 4.8 minutes for `channel`, 8.0 to 8.5 minutes for `channel_sequence`, 4.1 to 4.5 minutes for `dac_hold`, 1.3 to 1.8 minutes for `threshold`, 0.8 to 0.9 minutes for `release` and 0.7 to 1.2 minutes for `dac`. With three other runs on the machine, `signoff sim signoff/rudder.toml BENCH --corner tt` took 5.3 minutes for `channel` and 7.2 minutes for `channel_sequence`. Run times on this machine vary by up to a factor of 1.5 with load.
 
 ## DAC layout
 

@@ -51,7 +51,7 @@ All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), w
 
 The trip point is 64.06, 63.06 and 64.94 at tt, slow and fast, and the DAC step 6.45, 6.50 and 6.39 mV. The settle release leaves a lobe of +168, +216 and +38 mV on vamp at tt, slow and fast, always upwards, so it pushes the decision towards 0. Both planted faults are caught: the follower's bulk on vdda fails buffer_gain at every corner (2.07 dB at fast), and the missing top-plate via of one DAC unit fails LVS.
 
-The whole CI run took 25.7 minutes on 8 cores. With every core busy there, one run at one corner took 4.6 to 4.8 minutes for `channel`, 8.0 to 8.5 minutes for `channel_sequence`, 4.1 to 4.5 minutes for `dac_hold`, 1.3 to 1.8 minutes for `threshold`, 0.8 to 0.9 minutes for `release` and 0.7 to 1.2 minutes for `dac`. With three other runs on the machine, `signoff sim signoff/rudder.toml BENCH --corner tt` took 5.3 minutes for `channel` and 7.2 minutes for `channel_sequence`. Run times on this machine vary by up to a factor of 1.5 with load.
+The whole CI run took 25.7 minutes on 8 cores, and 29.3 minutes in a later clean run in which only documents and a target outside CI had changed. About a third of it is the DAC's 20-seed INL at three corners, which each configuration runs. With every core busy there, one run at one corner took 4.6 to 4.8 minutes for `channel`, 8.0 to 8.5 minutes for `channel_sequence`, 4.1 to 4.5 minutes for `dac_hold`, 1.3 to 1.8 minutes for `threshold`, 0.8 to 0.9 minutes for `release` and 0.7 to 1.2 minutes for `dac`. With three other runs on the machine, `signoff sim signoff/rudder.toml BENCH --corner tt` took 5.3 minutes for `channel` and 7.2 minutes for `channel_sequence`. Run times on this machine vary by up to a factor of 1.5 with load.
 
 ## DAC layout
 

@@ -112,6 +112,15 @@ module channel_sequence_logic #(
     $display("sequence: spin %b at the end of the hold", spin);
   endtask
 
+  task automatic noise_edge(input logic level, input string event_name);
+    spins = pattern_spins(!RELEASE_SIDE);
+    repeat (5) @(posedge clk);
+    @(negedge clk);
+    noise_en_in = level;
+    wait_hold_end();
+    patterns_after(event_name, RELEASE_SIDE);
+  endtask
+
   initial begin
     rst_n = 1'b0;
     spins = pattern_spins(!RELEASE_SIDE);
@@ -127,19 +136,8 @@ module channel_sequence_logic #(
     patterns_after("reset", RELEASE_SIDE);
 
     // NOISE ENABLE EDGES
-    spins = pattern_spins(!RELEASE_SIDE);
-    repeat (5) @(posedge clk);
-    @(negedge clk);
-    noise_en_in = 1'b1;
-    wait_hold_end();
-    patterns_after("noise on", RELEASE_SIDE);
-
-    spins = pattern_spins(!RELEASE_SIDE);
-    repeat (5) @(posedge clk);
-    @(negedge clk);
-    noise_en_in = 1'b0;
-    wait_hold_end();
-    patterns_after("noise off", RELEASE_SIDE);
+    noise_edge(1'b1, "noise on");
+    noise_edge(1'b0, "noise off");
 
     // FIRST REFRESH
     // cmp_en returns two rising edges after dac_rst falls.

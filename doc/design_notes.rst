@@ -179,9 +179,11 @@ Corners, mismatch and the drawn DAC
 
 Figures in this part are from ``signoff sim`` runs at the corner named, on
 2026-12-20, on the schematic unless they say extracted (the DAC simulated from
-its drawn layout, capacitance only). Runs made while other blocks were still
-changing are marked as such. The final figures of every row are those of the
-CI run in the README.
+its drawn layout, capacitance only). Most were taken while other blocks were
+still changing, on the versions then in the tree, so they can differ from the
+final CI run in the last digits (the release lobe at tt was 171 mV there and
+168 mV in CI). The final figures of every row are those of the CI run in the
+README.
 
 Settle release
 --------------

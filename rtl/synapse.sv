@@ -47,21 +47,31 @@ module synapse (
   assign cfg_out = chain[18];
 
   // MULTIPLY-ACCUMULATE
-  logic signed [4:0]  agreement;   // -8 .. +8
-  logic signed [9:0]  field;       // -184 .. +183
-  logic signed [10:0] level;
-  logic [6:0]         target_next;
+  // The spins arrive about 11.5 ns after the rising edge, so only the count of
+  // agreeing neighbours and a 9-way select lie on their path. The nine codes
+  // that the count can select are formed from the configuration alone.
+  function automatic logic [6:0] saturate(input logic signed [10:0] level);
+    if (level < 0)        return 7'd0;
+    else if (level > 127) return 7'd127;
+    else                  return 7'(level);
+  endfunction
+
+  logic [3:0] agreeing;            // 0 .. 8
+  logic [6:0] code_table [9];      // indexed by agreeing
+  logic [6:0] target_next;
 
   always_comb begin
-    agreement = '0;
+    agreeing = '0;
     for (int k = 0; k < 8; k++)
-      agreement = agreement + ((weights[k] ~^ spins[k]) ? 5'sd1 : -5'sd1);
+      agreeing = agreeing + {3'b000, weights[k] ~^ spins[k]};
   end
 
-  assign field = 10'(signed'(bias)) + 10'(agreement) * 10'(signed'({1'b0, coupling}));
-  assign level = 11'(field) + 11'sd64;
+  always_comb
+    for (int count = 0; count <= 8; count++)
+      code_table[count] = saturate(11'sd64 + 11'(signed'(bias))
+                                   + 11'(2 * count - 8) * 11'(signed'({1'b0, coupling})));
 
-  assign target_next = level[10] ? 7'd0 : (|level[9:7]) ? 7'd127 : level[6:0];
+  assign target_next = code_table[agreeing];
 
   // The target is frozen while the chain shifts, so a refresh inside a shift
   // still returns to the last code computed from a whole configuration.

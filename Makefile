@@ -2,17 +2,17 @@ SHELL := /bin/bash
 CONFIG := signoff/rudder.toml
 IVERILOG ?= iverilog
 
-.PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep clean
+.PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep datasheet clean
 
 all: logic
 
 # SET-UP
-# signoff, ngspice and Icarus come with the machine image; pytest is installed here.
+# signoff, ngspice and Icarus come with the machine image; pytest and matplotlib are installed here.
 setup:
 	@for tool in signoff ngspice $(IVERILOG) python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	python3 -m pip install -q --disable-pip-version-check pytest==9.2.0
+	python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 matplotlib==3.11.2
 
 # LOGIC FOR CO-SIMULATION
 logic: build/channel_logic.vvp build/channel_sequence_logic.vvp
@@ -70,6 +70,17 @@ threshold-halfstep: layout
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --samples 0 --at max_step=5e-11,2.5e-11 \
 	  --out build/signoff/threshold_halfstep | tee build/threshold_halfstep.txt
+
+# DATASHEET
+# Outside CI: the model, amp and DAC runs behind the datasheet's plots, drawn into doc/ by doc/plots.py.
+# The benches run one after another, because each already runs its three corners in parallel.
+datasheet: setup logic layout layout-png
+	@mkdir -p build
+	set -o pipefail; \
+	signoff sim $(CONFIG) model --out build/signoff/datasheet_model | tee build/datasheet_model.txt && \
+	signoff sim $(CONFIG) amp --out build/signoff/datasheet_amp | tee build/datasheet_amp.txt && \
+	signoff sim $(CONFIG) dac --samples 0 --out build/signoff/datasheet_dac | tee build/datasheet_dac.txt
+	python3 doc/plots.py build/signoff doc
 
 clean:
 	rm -rf build

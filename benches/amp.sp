@@ -26,6 +26,8 @@ else
   echo "gain_db = $&gain_db"
   echo "bandwidth_mhz = $&bandwidth_mhz"
   echo "low_corner_khz = $&low_corner_khz"
+  let response_db = 20*log10(gain)
+  wrdata amp_response.txt response_db
 
   * SUPPLY PATH
   * Most of this gain comes through noise_out, which follows vdda one to one

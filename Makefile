@@ -7,9 +7,9 @@ IVERILOG ?= iverilog
 all: logic
 
 # SET-UP
-# signoff, ngspice and Icarus come with the machine image; pytest and matplotlib are installed here.
+# signoff, ngspice, Icarus and OpenROAD come with the machine image; pytest and matplotlib are installed here.
 setup:
-	@for tool in signoff ngspice $(IVERILOG) python3; do \
+	@for tool in signoff ngspice $(IVERILOG) vvp openroad yosys python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 matplotlib==3.11.2

@@ -323,3 +323,51 @@ Figures are from ``channel`` and ``channel_sequence`` at tt.
 - **Patterns on the sampling edge.** With patterns 250 ns apart and starting
   on a clock edge, every other pattern was applied on the edge at which the
   synapse samples the spins. They are now applied 5 ns off the edge.
+
+Model and synapse
+=================
+
+Figures in this part are from ``signoff sim`` runs of ``model`` at the corner
+named, on 2026-12-21, and from design-time checks of the synapse with Yosys
+and OpenSTA that were not kept. The final figures of every row are those of
+the CI run in the README.
+
+Model threshold
+---------------
+
+- **Comparator trip point taken against a stiff source.** The first block
+  run drove the comparator's vamp input from a source through 200 ohm, about
+  the amplifier's closed-loop output resistance at low frequency. It gave a
+  trip point of +2.2 to +2.8 mV (vdac - vamp), while the chain sweep trips
+  near -3 mV, and the model's threshold came out 0.70, 0.98 and 0.96 LSB above
+  the chain's at tt, slow and fast. An evaluation kicks both inputs within a
+  fraction of a nanosecond, where the amplifier's output is its own node
+  capacitance (about 120 fF) behind an impedance that peaks at 5 to 7 kohm
+  near 250 MHz. The block run now takes vamp behind that peak with that
+  capacitance, both from an AC run of the amplifier at the corner, and the
+  error fell to 0.38, 0.28 and 0.40 LSB.
+
+Noise process
+-------------
+
+- **Spectral synthesis too slow in Icarus.** The first noise process drew a
+  whole record at once from the .noise spectrum by an FFT of 2^19 points. The
+  FFT alone took 97 s in Icarus, which leaves no room in a 5-minute run next
+  to the block simulations. The samples at the evaluation instants are now an
+  autoregressive process of order 16 whose autocorrelation up to 16 clocks is
+  the one that the spectrum gives (Yule-Walker equations, Levinson-Durbin
+  recursion). The whole model run, a sigmoid of 49 codes and a record of
+  200,000 spins, takes 30 to 40 s.
+
+Synapse timing
+--------------
+
+- **Spins too late for one multiply-accumulate.** The spins arrive about
+  11.5 ns after the rising edge at slow, from the neighbours' comparators.
+  With the multiply-accumulate in one path (count of agreements, product with
+  the coupling, bias, saturation), an unplaced netlist missed setup by 2.8 ns
+  at ss_100C_1v60 with a 5 % derate. The nine codes that the count of agreeing
+  neighbours can select are now formed from the configuration alone, so only
+  the count and a 9-way select follow the spins, and the same check gave
+  +1.1 ns. A random comparison of 400,000 cycles against the previous RTL found
+  no difference in any output.

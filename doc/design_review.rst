@@ -4,10 +4,9 @@ Design review
 The channel plan was reviewed before design work by reading it against the
 specification, working concrete cases at the worst corner with real loads.
 Each finding below holds a failing case, its severity, the fix that the design
-carries and the test or run that covers it. A covering part that is not built
-yet is named as such, and stands in ``signoff/pending``.
+carries and the test or run that covers it.
 
-The figures in the failing cases are the reviewers' hand calculations on the
+The figures in the failing cases are the review's hand calculations on the
 plan, not simulations. What the design does now is given by the benches that
 cover each finding, in the results table of the README.
 
@@ -50,8 +49,10 @@ First review
      - The code is held at 64 from one cycle before dac_rst rises until one
        cycle after it falls. A refresh takes priority over the shift freeze.
      - ``channel``: its first pattern leaves reset straight into code 120.
-       ``channel_sequence`` runs through the first refresh. The synapse
-       testbench with a shift across a refresh is not built yet.
+       ``channel_sequence`` runs through the first refresh. ``synapse_bench``
+       shifts a configuration across a refresh at 9 offsets and checks code
+       64 around every dac_rst, and the planted fault that gives the freeze
+       priority over the refresh fails it.
    * - R4
      - DC steps at the AC-coupled amplifier blind the channel. A noise_en step
        clips vamp for about 11 us, and power-up charges Cin through Rf for
@@ -134,7 +135,9 @@ First review
      - The model's threshold comes from a sweep through the real ladder and
        comparator.
      - ``threshold`` sweeps the real ladder and comparator at every corner.
-       The model and its threshold row are not built yet.
+       The model takes the kick from block runs of the ladder with its
+       comparator clocking, and ``model_threshold`` compares it with the same
+       sweep at every corner.
    * - R15
      - The channel transient dominates CI time.
      - minor
@@ -214,8 +217,8 @@ the project.
        and vcm_amp is re-centred for the rest.
      - ``threshold`` at every corner, with the project row that the trip
        point lies within 2 LSB of code 64, and with 20 mismatch seeds at tt.
-       The model's threshold row compares against the same sweep (not built
-       yet).
+       ``model_threshold`` compares the model against the same sweep, run
+       again inside ``model``.
    * - L3
      - The DAC step is 5.6 to 5.8 mV against 7.03 mV, because the comparator,
        reset switches and wiring load a ladder with 46 fF units.
@@ -230,7 +233,8 @@ the project.
      - Every bench that reads decisions within a few LSB of threshold limits
        the step to 0.05 ns through each evaluation.
      - ``threshold``, and ``make threshold-halfstep``, which repeats it at
-       half the step.
+       half the step. The comparator's trip point in ``model`` is read with
+       the step held at 0.05 ns.
    * - L5
      - The comparator's random offset was never simulated.
      - minor
@@ -281,26 +285,33 @@ Review of the plan for the remaining work
      - A model that takes its trip point from the chain sweep that its
        threshold row compares against can never fail that row.
      - serious
-     - The model's threshold will follow from block runs (the DAC's levels
-       with its clocked comparator load, vamp's quiescent level and the
-       comparator's own trip point) and be compared with the chain sweep of
-       ``threshold``.
-     - The model's threshold row at every corner (not built yet).
+     - The model's threshold follows from block runs at the corner: the DAC's
+       level for every code after a refresh with its comparator clocking, vamp's
+       quiescent level from the amplifier, and the comparator's trip point with
+       the DAC on one input and the amplifier's output impedance on the other.
+       The ``model`` bench then sweeps the whole chain again with the deck of
+       ``threshold`` and compares the two.
+     - ``model_threshold`` at every corner (0.28 to 0.40 LSB).
    * - P3
      - A first Miller capacitor three times too large leaves K at slow near
        the 6e6 limit, so the model fault would be caught by chance.
      - serious
-     - The model fault will be a ten times larger capacitor, checked at slow
-       before its entry is committed.
-     - fault_circuit_model (not built yet).
+     - The model fault is the first Miller capacitor drawn 102 um wide instead
+       of 10.2 um, ten times its value. At slow it gave K = 3.1e6 1/s against
+       1.53e7 1/s on the clean tree, before its entry was committed.
+     - ``tests/faults/miller_capacitor_tenfold.patch``, which fails
+       ``decorrelation``.
    * - P4
      - The spins change after the falling clock edge, so the path from spins
        to the registered code has half a cycle less the comparator's resolve
        time, and a flow with no input delay passes it.
      - serious
      - An input delay on spins of half the period plus the comparator's
-       resolve time at slow in the flow's constraints.
-     - synapse_flow (not built yet).
+       resolve time at slow (11.5 ns) in the flow's constraints. The nine codes
+       that the count of agreeing neighbours selects are formed from the
+       configuration alone, so only the count and a select follow the spins.
+     - ``synapse_flow``: setup slack +1.07 ns at ss_n40C_1v60 on the spins'
+       path after routing, with a 5 % derate.
    * - P5
      - A layout fault aimed at the INL row voids the run instead of failing
        it, because the dac bench reaches inner ladder nodes by name.

@@ -242,29 +242,29 @@ def draw_autocorrelation(runs, path):
     return save(figure, path)
 
 
-def draw_noise(runs, path):
-    figure, axes = new_axes("Output noise density at vamp, .noise estimate (schematic)")
+def draw_spectrum(runs, path, title, values, scale, ylabel, label):
+    figure, axes = new_axes(title)
     for corner in CORNERS:
         run = runs[corner]
-        axes.loglog(run["frequency"], run["density"], color=COLOURS[corner], linewidth=1.2,
-                    label=f"{corner}, {run['noise_rms_estimate_mv']:.1f} mV rms, 10 kHz to 100 MHz")
+        axes.plot(run["frequency"], run[values], color=COLOURS[corner], linewidth=1.2, label=label(corner, run))
+    axes.set_xscale("log")
+    axes.set_yscale(scale)
     axes.grid(True, which="minor", color="0.94", linewidth=0.4)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Noise density (µV/√Hz)")
+    axes.set_ylabel(ylabel)
     axes.legend(fontsize=8)
     return save(figure, path)
+
+
+def draw_noise(runs, path):
+    return draw_spectrum(runs, path, "Output noise density at vamp, .noise estimate (schematic)", "density", "log",
+                         "Noise density (µV/√Hz)",
+                         lambda corner, run: f"{corner}, {run['noise_rms_estimate_mv']:.1f} mV rms, 10 kHz to 100 MHz")
 
 
 def draw_amp(runs, path):
-    figure, axes = new_axes("Closed-loop gain, buffer_in to vamp (schematic)")
-    for corner in CORNERS:
-        run = runs[corner]
-        axes.semilogx(run["frequency"], run["gain_db"], color=COLOURS[corner], linewidth=1.2, label=corner)
-    axes.grid(True, which="minor", color="0.94", linewidth=0.4)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.legend(fontsize=8)
-    return save(figure, path)
+    return draw_spectrum(runs, path, "Closed-loop gain, buffer_in to vamp (schematic)", "gain_db", "linear",
+                         "Gain (dB)", lambda corner, run: corner)
 
 
 def draw_dac(runs, path):

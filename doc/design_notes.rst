@@ -371,3 +371,13 @@ Synapse timing
   the count and a 9-way select follow the spins, and the same check gave
   +1.1 ns. A random comparison of 400,000 cycles against the previous RTL found
   no difference in any output.
+- **Slow corner taken hot.** The flow first timed its slow corner with the
+  ss_100C_1v60 view. At 1.6 V these cells are slower cold than hot, by about
+  1.3 ns on the spins' path, and the kit has no view at 0 C, so the slow
+  corner is now ss_n40C_1v60.
+- **Full adders on the spins' path.** With the flow's stock adder mapping the
+  count of agreeing neighbours became four of the kit's full adders in series,
+  1.2 to 1.4 ns each at the slow corner, and setup missed by 0.26 ns after the
+  flow's repair. Without the adder mapping the count maps to faster gates, and
+  the routed setup slack is +1.07 ns at ss_n40C_1v60 (661 cells instead of
+  497).

@@ -1,0 +1,623 @@
+Rudder-spin channel
+===================
+
+Rudder-spin is one stochastic neuron channel of an Ising-machine array on
+SKY130. Its synapse turns the spins of eight neighbours, their weight bits, a
+coupling and a bias into a 7-bit code. A C-2C DAC turns the code into a
+voltage about midscale, and a StrongARM comparator compares it once per clock
+with the device noise of a weakly biased pfet diode stack, buffered by a
+flipped voltage follower and amplified fifty times. The spin is therefore 1
+with a probability that follows a sigmoid of the code.
+
+.. image:: sigmoid.png
+   :alt: P(spin = 1) against code at tt, slow and fast, from the channel model
+
+The noise at the comparator is Gaussian with an rms of about 33 mV, and one
+code moves vdac by about 6.5 mV, so
+
+    P(spin = 1) = Phi((code - c0) / s),  s = sigma_noise / LSB = 5 codes,
+
+where c0 is the trip code (about 64) and Phi the normal distribution. The span
+from 16 % to 84 % of spins at 1 is about 10 codes at every corner.
+
+The buffer is the block that sets this channel apart. A plain source
+follower's output impedance climbs with frequency and its current moves with
+the amplifier's load, so the loaded gain droops and large swings distort. The
+flipped voltage follower holds its current and keeps the loaded gain within
+0.5 dB of unity from 100 kHz to 10 MHz, so the noise reaches the amplifier with
+its full band.
+
+Figures below name their source: the real-number model (``model/``), the
+schematic (hand-written SPICE with estimated wire loads), or the extracted
+layout (the DAC core, capacitance only). Noise figures are estimates from
+ngspice ``.noise`` runs of the transistor chain, because ngspice's devices are
+silent in transient and it has no periodic noise analysis.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Design
+   * - bias
+     - nfet beta multiplier with a res_high_po degeneration, pfet mirrors and a
+       start-up that turns itself off. A one-hot trim on trim6 to trim0 shorts
+       part of the resistor string.
+   * - noise_source
+     - Two diode-connected pfets in series from vdda, each in its own well,
+       at 23 to 50 nA (33 nA at tt) from a long-channel nfet sink. noise_en
+       low ties the output to a replica stack.
+   * - fvf_buffer
+     - pfet flipped voltage follower, input device with its bulk on its
+       source, about 50 uA.
+   * - noise_amp
+     - Three-stage nested-Miller amplifier, inverting, gain Rf/Rin of about 50
+       in res_high_po, AC-coupled through a 64 pF MIM capacitor. While settle
+       is high, switched resistors shunt Rf and Rin in the same 50:1 ratio, so
+       Cin charges in microseconds with the loop unchanged. About 65 uA.
+   * - dac
+     - C-2C ladder of 300 fF MIM units in a dummy ring, drivers supplied from
+       vrefp and vrefn that take the complement of each bit, and reset switches
+       to vcm_dac in a deep n-well p-well on vrefn. Drawn by
+       ``layout/dac.py``.
+   * - midscale
+     - res_high_po dividers of the references with two decoupled taps,
+       vcm_dac for the ladder reset and vcm_amp for the amplifier.
+   * - comparator
+     - StrongARM latch with nfet inputs (inp = vdac, inn = vamp), a NAND
+       set-reset latch driven from its precharged outputs, and output
+       inverters. It clocks always, and en gates only the latch.
+   * - synapse
+     - SystemVerilog, one clock. Configuration chain, multiply-accumulate into
+       the code, and the sequencing of the analog blocks.
+
+Ports
+-----
+
+.. list-table:: Channel (``circuits/channel.spice``)
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - analog supply: bias, noise source, buffer, amplifier
+   * - vdd
+     - supply
+     - logic supply at the same voltage: comparator, DAC drivers and switches,
+       synapse
+   * - vss
+     - ground
+     -
+   * - vrefp, vrefn
+     - reference
+     - 1.25 V and 0.35 V, the DAC span and midscale
+   * - trim6 .. trim0
+     - input
+     - one-hot bias trim, all low for the nominal current
+   * - noise_en
+     - input
+     - noise source on (from the synapse)
+   * - clk
+     - input
+     - 50 MHz, the comparator evaluates while clk is low
+   * - cmp_en
+     - input
+     - comparator enable (from the synapse)
+   * - settle
+     - input
+     - amplifier settle switches (from the synapse)
+   * - code6 .. code0
+     - input
+     - DAC code (from the synapse)
+   * - dac_rst
+     - input
+     - ladder reset to vcm_dac (from the synapse)
+   * - spin
+     - output
+     - the neuron's spin
+
+.. list-table:: Synapse (``rtl/synapse.sv``)
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the channel's clock
+   * - rst_n
+     - input
+     - asynchronous reset, released through a two-flop synchroniser
+   * - spins[7:0]
+     - input
+     - neighbours' spins in the order N, NE, E, SE, S, SW, W, NW
+   * - cfg_in, cfg_shift
+     - input
+     - configuration chain data and shift enable
+   * - cfg_out
+     - output
+     - last bit of the chain, to the next channel's cfg_in
+   * - noise_en_in
+     - input
+     - noise request, passed to noise_en through a synchroniser
+   * - code[6:0], dac_rst, cmp_en, settle, noise_en
+     - output
+     - to the channel's ports of the same names
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - vdda, vdd
+     - 1.62 to 1.98 V
+     - equal corner voltage
+   * - temperature
+     - 0 to 70 C
+     -
+   * - vrefp, vrefn
+     - 1.25 V, 0.35 V
+     - 1 LSB = 0.9 V / 128 nominally
+   * - clk
+     - 50 MHz, 50 % duty
+     -
+   * - power at tt, 1.8 V
+     - 0.294 mW
+     - whole channel, schematic with the extracted DAC
+
+Configuration
+-------------
+
+The chain holds 19 bits and shifts MSB first on each rising edge with
+cfg_shift high, so weights[7] enters first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Field
+     - Chain bits
+     - Meaning
+   * - weights[7:0]
+     - 18 to 11
+     - weights[k] is compared with spins[k]
+   * - bias[6:0]
+     - 10 to 4
+     - two's complement, -64 to +63
+   * - coupling[3:0]
+     - 3 to 0
+     - 0 to 15
+
+The code is
+
+    code = 64 + bias + coupling x sum over k of (+1 if weights[k] = spins[k], else -1),
+
+saturated to 0..127 and registered on the rising edge. It is frozen while
+cfg_shift is high. A larger code raises vdac and the probability of a 1.
+
+Sequencing
+----------
+
+Times are at 50 MHz. Edges are rising clock edges after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - Timing
+   * - reset release
+     - two edges through the synchroniser
+   * - ladder reset after reset
+     - dac_rst high until the 4th edge, code 64 throughout
+   * - settle after reset
+     - falls on the 134th edge
+   * - first evaluation with cmp_en high
+     - cmp_en rises on the 166th edge (3.3 us)
+   * - refresh
+     - every 1024 cycles: code 64 for 4 cycles, dac_rst high for the middle
+       2, cmp_en low for 5
+   * - settle after a noise_en_in edge
+     - high for 129 cycles from the edge that detects it, then cmp_en low for
+       32 more cycles (640 ns)
+   * - noise_en
+     - follows noise_en_in three edges later, while settle is high
+   * - spins
+     - may change up to 11.5 ns after a rising edge (the neighbours' falling
+       edge plus their comparator's resolve time at slow)
+
+Use rules
+---------
+
+- rst_n must stay low for at least 10 us after vdda, vdd and the references
+  are valid, so that the bias has started before settle charges Cin. The bias
+  starts only from a supply ramp (ramps from 2 us to 1 ms were run at slow and
+  fast). A bias loop that collapses while the supply is up stays off until
+  the supply is cycled, and a reset must follow a trim change.
+- noise_en must be low while the supplies come up. The synapse holds it low
+  through reset.
+- The trim is one-hot. With several bits set the highest bit sets the
+  current. Every figure here is at trim 0.
+- The spin is not defined until the first evaluation with cmp_en high. It
+  holds the latch's power-up state through reset, settle and the hold after
+  it (1 at tt and slow and 0 at fast in the channel runs), so neighbours must
+  not read it before then. Through a refresh or a noise_en change it holds
+  the last decision.
+- cmp_en must change while clk is high, when the comparator precharges. The
+  synapse's registered cmp_en does so.
+- The trip code lies within about one code of 64 at every corner, with a
+  spread of 1.07 codes (one sigma, 20 mismatch seeds at tt) from the
+  comparator's offset. Each channel's offset can be calibrated through its
+  synapse's bias word, one code a step, by finding the bias at which half the
+  spins are 1 with the couplings at 0.
+
+Characteristics
+---------------
+
+Sigmoid
+~~~~~~~
+
+.. list-table:: From the model, at code steps of one with 2000 evaluations a code
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trip code, model (block runs)
+     - 63.69
+     - 62.78
+     - 64.54
+   * - trip code, whole chain on transistors
+     - 64.06
+     - 63.06
+     - 64.94
+   * - width, 16 % to 84 % of spins at 1 (codes)
+     - 10.1
+     - 9.9
+     - 10.1
+
+The model's trip code follows from block runs at the corner: the DAC's level
+for every code after a refresh with its comparator clocking, the amplifier's
+quiescent output, and the comparator's trip point with the DAC on one input
+and the amplifier's output impedance on the other. The whole chain's trip code
+is swept in the same run, and the two agree within 0.4 LSB.
+
+Noise
+~~~~~
+
+.. image:: noise_spectrum.png
+   :alt: Output noise density of the chain at tt, slow and fast, .noise estimate
+
+The output noise is 33.3, 32.5 and 32.9 mV rms from 10 kHz to 100 MHz at tt,
+slow and fast (.noise estimate). Its band runs from 75 to 112 kHz, set by the
+AC coupling, to 3.4, 2.4 and 4.5 MHz at -3 dB (``model`` runs). With noise_en
+low the output noise is still 7.7, 7.3 and 8.1 mV rms (``noise``), because the
+replica stack keeps about a quarter of it.
+
+Decorrelation
+~~~~~~~~~~~~~
+
+.. image:: autocorrelation.png
+   :alt: Spin autocorrelation with its exponential fit at tt, slow and fast, from the model
+
+The model's spin record is 200,000 clocks at the code nearest its trip code,
+with seed 1. Its agreement y(dt), the fraction of spin pairs dt apart that are
+equal, is fitted with y = A exp(-K dt) + (1 - A) over 0 to 1 us
+(``model/decorrelation.py``). The uncertainty is the spread of K over ten
+blocks of the record, divided by the square root of ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - K (1/s)
+     - 2.07e7
+     - 1.53e7
+     - 2.73e7
+   * - statistical uncertainty of K, one sigma (1/s)
+     - 2.1e5
+     - 1.8e5
+     - 1.5e5
+   * - A
+     - 0.503
+     - 0.505
+     - 0.501
+
+At slow, K is 1.53e7 against the stretch figure of 1.5e7, a margin of 2 %, or
+about 1.7 sigma of the record. K at slow is set by the upper edge of the noise
+band, 2.4 MHz, which lies below the amplifier's own 3.2 MHz. The diode stack
+runs at 23 nA at slow, where its small-signal resistance (4.3 Mohm) and the
+capacitance of noise_out put a pole at 3.4 MHz (an AC run of the chain with a
+current driven into noise_out), and that pole and the amplifier's band
+together set the edge. More sink current or less capacitance on noise_out
+would raise K. The measured y dips about 0.01 under its plateau between 150
+and 400 ns, which the single exponential leaves out. The AC coupling's low
+corner makes the noise slightly anticorrelated at those lags.
+
+DAC
+~~~
+
+.. image:: dac_inl.png
+   :alt: End-point INL of the extracted DAC at tt, slow and fast
+
+The step is 6.45, 6.50 and 6.39 mV at tt, slow and fast on the extracted
+layout. The end-point INL without mismatch is 0.13, 0.15 and 0.31 LSB, and
+with 20 mismatch seeds at each corner it stays under 0.33 LSB. Between
+refreshes vdac drifts 0.10 LSB at code 64.
+
+.. image:: dac_layout.png
+   :alt: DAC layout
+
+The core is an array of 5 by 10 MIM units of 12 um with the active units
+inside a ring of dummies, and a slice of inverter, driver and reset switch per
+bit. It is 12,732 um2 and DRC-clean in Magic and KLayout, and matches its
+schematic in netgen.
+
+Amplifier
+~~~~~~~~~
+
+.. image:: amp_response.png
+   :alt: Closed-loop gain of the noise amplifier at tt, slow and fast
+
+The closed-loop gain from the buffer input peaks at 34.15, 34.25 and
+33.96 dB at tt, slow and fast, with an upper -3 dB point of 4.32, 3.19 and
+6.00 MHz.
+
+Results
+-------
+
+Every row of the specification and of the project, from one run of ``.ci/run``
+on a clean clone on 2026-12-21, which runs ``signoff run`` on
+``signoff/rudder.toml`` and ``signoff/dac.toml``. Both ended SIGNOFF PASS.
+Schematic rows include the DAC from its extracted layout wherever the bench
+holds it. A dash marks a corner at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - From
+   * - channel patterns correct
+     - 32 of 32
+     - 32
+     - 32
+     - 32
+     - schematic, extracted DAC
+   * - channel sequence patterns correct
+     - 16 of 16
+     - 16
+     - 16
+     - 16
+     - schematic, extracted DAC
+   * - vamp's move across a refresh (LSB)
+     - under 1
+     - 0.007
+     - 0.003
+     - 0.007
+     - schematic, extracted DAC
+   * - power (mW)
+     - at most 1.5
+     - 0.294
+     - \-
+     - \-
+     - schematic, extracted DAC
+   * - buffer gain error (dB)
+     - at most 1.0
+     - 0.30
+     - 0.20
+     - 0.48
+     - schematic
+   * - buffer phase margin (deg)
+     - at least 45
+     - 67.6
+     - 64.2
+     - 77.0
+     - schematic
+   * - amplifier gain (dB)
+     - 33 to 35
+     - 34.15
+     - 34.25
+     - 33.96
+     - schematic
+   * - amplifier bandwidth (MHz)
+     - at least 1.5
+     - 4.32
+     - 3.19
+     - 6.00
+     - schematic
+   * - amplifier phase margin, settle low and high (deg)
+     - at least 45
+     - 70.2
+     - 59.4
+     - 69.3
+     - schematic
+   * - amplifier gain margin, settle low and high (dB)
+     - at least 10
+     - 16.6
+     - 17.5
+     - 17.1
+     - schematic
+   * - THD at 300 mVpp, 500 kHz (dB)
+     - at most -40 (stretch -50)
+     - -83.0
+     - -83.0
+     - -96.3
+     - schematic
+   * - swing in the THD bench (mVpp)
+     - at least 300
+     - 303
+     - 303
+     - 303
+     - schematic
+   * - output noise, 10 kHz to 100 MHz (mV rms)
+     - 10 to 40
+     - 33.3
+     - 32.5
+     - 32.9
+     - .noise estimate, schematic
+   * - DAC INL, 20 seeds (LSB)
+     - at most 1.0
+     - 0.14
+     - 0.18
+     - 0.32
+     - extracted
+   * - DAC step (mV)
+     - 6.33 to 7.73
+     - 6.45
+     - 6.50
+     - 6.39
+     - extracted
+   * - DAC drift between refreshes (LSB)
+     - under 1
+     - 0.10
+     - 0.09
+     - 0.10
+     - extracted
+   * - bias current after a supply ramp, worst trim
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - comparator errors of 36 reads
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - settle release, back within 1 LSB (ns)
+     - at most 640
+     - 133
+     - 180
+     - 75
+     - schematic
+   * - settle release at fast and 1.62 V (ns)
+     - at most 640
+     - \-
+     - \-
+     - 307
+     - schematic
+   * - trip code after a refresh
+     - 62 to 66
+     - 64.06
+     - 63.06
+     - 64.94
+     - schematic, extracted DAC
+   * - trip code reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted DAC
+   * - trip code spread, 20 seeds (sigma, codes)
+     - at most 1.5
+     - 1.07
+     - \-
+     - \-
+     - schematic, extracted DAC
+   * - model threshold against the chain (LSB)
+     - at most 1.0
+     - 0.38
+     - 0.28
+     - 0.40
+     - model and schematic
+   * - decorrelation rate K (1/s)
+     - at least 6e6 at slow (stretch 1.5e7)
+     - 2.07e7
+     - 1.53e7
+     - 2.73e7
+     - model
+   * - synapse testbench errors, codes checked
+     - 0, at least 1000
+     - 0, 45722
+     - \-
+     - \-
+     - RTL
+   * - unknown output bits after reset
+     - 0
+     - 0
+     - \-
+     - \-
+     - RTL
+   * - setup and hold slack after routing (ns)
+     - at least 0
+     - \-
+     - 1.07, 0.12
+     - 6.57, 0.10
+     - routed netlist
+   * - route violations
+     - 0
+     - 0
+     - \-
+     - \-
+     - routed netlist
+   * - DRC (Magic, KLayout) and LVS (netgen) of the DAC
+     - clean, match
+     - clean, match
+     - \-
+     - \-
+     - layout
+
+The synapse's flow times the slow corner with ss_n40C_1v60 and the fast corner
+with ff_n40C_1v95 Liberty, because these cells are slower cold than hot at
+1.6 V and the kit has no view at 0 C. It is routed at 40 % utilisation in
+13,243 um2 of core with 661 cells.
+
+Verification
+------------
+
+Four slips are planted by patches that signoff applies to a copy of the
+project, and each is caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Slip
+     - Caught by
+     - Figure with the slip
+   * - the follower's input devices with their bulk on vdda
+     - buffer_gain
+     - 2.07 dB at fast (0.48 dB without)
+   * - the first Miller capacitor drawn 102 um wide instead of 10.2 um
+     - decorrelation
+     - K = 3.1e6 1/s at slow (1.53e7 without)
+   * - one DAC unit without its top-plate via
+     - LVS of the DAC
+     - 15 MIM devices in the layout against 14 in the schematic
+   * - the code register giving the shift freeze priority over a refresh
+     - synapse_bench
+     - 120 errors (0 without)
+
+The crossing of slow transistors with low passives cannot be set as a row,
+because a row's conditions cannot move the resistor and MIM corners. It is
+kept by ``make crossings`` (release recovery 386 ns, within the 640 ns hold)
+and listed in ``signoff/pending``. Every other crossing of the specification's
+ranges is recorded in ``doc/crossings.rst``.
+
+The plots on this page are drawn by ``make datasheet`` (``doc/plots.py``) from
+runs of ``model``, ``amp`` and ``dac`` (without mismatch) at the three corners
+on the same tree as the CI run, and are committed with their generator.

@@ -16,11 +16,11 @@ The follower is the block that sets this channel apart. A plain source follower'
 
 ## Status
 
-Every block is a hand-written transistor circuit, and the DAC core is drawn by a script and simulated from its extracted layout in every bench. Every transistor row of the specification and every row of the project is met at tt, slow and fast, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. The real-number model, the synapse's own testbench, reset test and OpenROAD flow, the model and logic faults and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints, together with one crossing that signoff cannot keep as a row.
+Every block is a hand-written transistor circuit, and the DAC core is drawn by a script and simulated from its extracted layout in every bench. The real-number model takes its parameters from block runs at each corner and agrees with the transistor chain's trip point within 0.4 LSB. The synapse has its own testbench against the model, a reset test and a run through the stock OpenROAD flow. Every row of the specification and of the project is met at tt, slow and fast, and `signoff run` ends SIGNOFF PASS on both configurations. The datasheet is `doc/datasheet.rst`, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. `signoff/pending`, which CI prints, holds one crossing that signoff cannot keep as a row.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), which runs `signoff run signoff/rudder.toml` and `signoff run signoff/dac.toml`. Worst means the worst of tt, slow and fast. DAC figures are from its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads.
+All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), which runs `signoff run signoff/rudder.toml` and `signoff run signoff/dac.toml`. Worst means the worst of tt, slow and fast. DAC figures are from its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. signoff's own tables call every row of the channel configuration a schematic figure, but the DAC in those benches is the extracted one. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -41,17 +41,29 @@ All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), w
 | settle release at fast and 1.62 V (a crossing) | at most 640 ns | 307 ns | fast, 1.62 V | schematic |
 | trip point after a refresh | code 62 to 66 | 63.06 to 64.94 | slow, fast | schematic, extracted DAC |
 | trip point spread, 20 seeds | sigma at most 1.5 codes | 1.07 codes | tt | schematic, extracted DAC |
-| DAC end-point INL, 20 seeds at every corner, in both configurations | at most 1.0 LSB | 0.33 LSB | fast | extracted |
+| model threshold against the chain's trip point | at most 1.0 LSB | 0.40 LSB | fast | model and schematic |
+| decorrelation rate K | at least 6e6 1/s at slow (stretch 1.5e7) | 1.53e7 1/s | slow | model |
+| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.32 LSB | fast | extracted |
 | DAC step | 6.33 to 7.73 mV | 6.39 mV | fast | extracted |
 | DAC drift between refreshes at code 64 | under 1 LSB | 0.10 LSB | tt | extracted |
 | DAC DRC (KLayout and Magic) and LVS (netgen) | clean, match | clean, match | | layout |
 | bias current 10 us after a supply ramp, eight trims | 0.95 to 1.05 | 1.00 | every corner | schematic |
 | comparator check, both clock phases and en low | 0 errors of 36 | 0 | every corner | schematic |
-| model threshold, decorrelation rate, synapse logic rows | see the specification | not measured | pending | |
+| synapse testbench against the model | 0 errors, at least 1000 codes | 0 errors, 45722 codes | | RTL |
+| unknown output bits after reset (Icarus) | 0 | 0 | | RTL |
+| setup and hold slack after routing, 5 % derate | at least 0 ns | 1.07 ns setup, 0.10 ns hold | slow, fast | routed netlist |
+| route violations | 0 | 0 | | routed netlist |
 
-The trip point is 64.06, 63.06 and 64.94 at tt, slow and fast, and the DAC step 6.45, 6.50 and 6.39 mV. The settle release leaves a lobe of +168, +216 and +38 mV on vamp at tt, slow and fast, always upwards, so it pushes the decision towards 0. Both planted faults are caught: the follower's bulk on vdda fails buffer_gain at every corner (2.07 dB at fast), and the missing top-plate via of one DAC unit fails LVS.
+The model's trip code is 63.69, 62.78 and 64.54 at tt, slow and fast, against 64.06, 63.06 and 64.94 for the whole chain. K is 2.07e7, 1.53e7 and 2.73e7 per second, each with a statistical uncertainty near 2e5 per second from the record's length, so the stretch figure of 1.5e7 is met at slow by 2 %. The sigmoid spans about 10 codes from 16 % to 84 % of spins at 1. All four planted faults are caught:
 
-The whole CI run took 25.7 minutes on 8 cores, and 29.3 minutes in a later clean run in which only documents and a target outside CI had changed. About a third of it is the DAC's 20-seed INL at three corners, which each configuration runs. With every core busy there, one run at one corner took 4.6 to 4.8 minutes for `channel`, 8.0 to 8.5 minutes for `channel_sequence`, 4.1 to 4.5 minutes for `dac_hold`, 1.3 to 1.8 minutes for `threshold`, 0.8 to 0.9 minutes for `release` and 0.7 to 1.2 minutes for `dac`. With three other runs on the machine, `signoff sim signoff/rudder.toml BENCH --corner tt` took 5.3 minutes for `channel` and 7.2 minutes for `channel_sequence`. Run times on this machine vary by up to a factor of 1.5 with load.
+| planted slip | caught by | figure with the slip |
+|---|---|---|
+| the follower's input devices with their bulk on vdda | buffer_gain | 2.07 dB at fast |
+| the first Miller capacitor drawn 102 um wide instead of 10.2 um | decorrelation | 3.1e6 1/s at slow |
+| one DAC unit without its top-plate via | LVS of the DAC | 15 MIM devices in the layout, 14 in the schematic |
+| the code register giving the shift freeze priority over a refresh | synapse_bench | 120 errors |
+
+The whole CI run took 27.9 minutes on 8 cores. With every core busy there, one run at one corner took 3.3 minutes for `model`, 5.7 minutes for `channel`, 7.4 minutes for `channel_sequence` and 1.6 minutes for `threshold`, and the synapse's flow took 7.4 minutes on two threads. The faults took 2.9 minutes after the rows, most of it the model at slow with the Miller slip.
 
 ## DAC layout
 
@@ -59,38 +71,13 @@ The DAC core is drawn by `layout/dac.py` as an array of 5 by 10 MIM units (12 um
 
 ![DAC layout](doc/dac_layout.png)
 
-## Channel ports
+## Using the channel
 
-| port | direction | meaning |
-|---|---|---|
-| vdda | supply | analog supply, 1.62 to 1.98 V: bias, noise source, buffer, amplifier |
-| vdd | supply | logic supply at the same voltage: comparator, DAC drivers and switches, synapse |
-| vss | ground | |
-| vrefp, vrefn | reference | 1.25 V and 0.35 V, the DAC span and midscale |
-| trim6 .. trim0 | input | one-hot bias trim, all low for the nominal 5 uA |
-| noise_en | input | noise source on; low ties the source to its replica |
-| clk | input | 50 MHz; the comparator evaluates while clk is low |
-| cmp_en | input | comparator enable, from the synapse |
-| settle | input | amplifier settle shunts, from the synapse |
-| code6 .. code0 | input | DAC code, from the synapse |
-| dac_rst | input | ladder reset to vcm_dac, from the synapse |
-| spin | output | the neuron's spin |
-
-The synapse (`rtl/synapse.sv`) holds a 19-bit configuration chain (weights, two's complement bias, coupling), forms code = 64 + bias + coupling x the sum of agreements with saturation to 0..127, and sequences the analog blocks. The code stands at 64 from one cycle before every dac_rst pulse until one cycle after it, the ladder is refreshed every 1024 cycles, and settle is raised for 128 cycles after reset and after each noise_en edge. cmp_en is low through settle and every refresh, and for 32 more cycles (640 ns) after settle falls, while the amplifier recovers from the settle switches' charge.
-
-## Use rules
-
-- rst_n must stay low for at least 10 us after vdda, vdd and the references are valid, so that the bias has started before settle charges Cin. The channel testbench starts from 0 V with this minimum at every corner.
-- noise_en must be low while the supplies come up. The synapse holds it low through reset.
-- The trim is one-hot. With several bits set, the highest bit sets the current.
-- The bias starts only from a supply ramp (from 2 us to 1 ms ramps were run at slow and fast). A loop that collapses while the supply is up stays off until the supply is cycled.
-- The spin holds the latch's last state whenever cmp_en is low. Through reset, settle and the hold after it, that is the latch's power-up state (1 at tt and slow and 0 at fast in the channel runs), so neighbours must not read the spin before the first evaluation with cmp_en high. After a noise_en edge or a refresh it holds the last decision.
-- cmp_en must change while clk is high, when the comparator is in precharge. The synapse's registered cmp_en does so.
-- The trip point lies within about 1 code of 64 at every corner, with a spread of about 1.1 codes (one sigma) from mismatch. Each channel's offset can be calibrated through its synapse's bias word.
+Ports, operating conditions, the configuration word, the sequencing and the use rules (the reset rule, settle and hold times, the spin before the first evaluation, and the trip point's calibration through the bias word) are in `doc/datasheet.rst`.
 
 ## Tools
 
-The project needs the `signoff` command installed on the machine. It is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with pytest and KLayout's Python module (the layout script), Magic and netgen (signoff's DRC, LVS and extraction), and the SKY130 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command installed on the machine. It is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy, pytest, matplotlib (the datasheet's plots) and KLayout's Python module (the layout script), Magic and netgen (signoff's DRC, LVS and extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the synapse's flow), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Running
 
@@ -109,6 +96,7 @@ make test       # set-up, then the unit tests and signoff run on every configura
 | `make layout-png` | draws `doc/dac_layout.png` from that GDS |
 | `make crossings` | runs each block's short bench at the crossings and writes `doc/crossings.rst` |
 | `make threshold-halfstep` | runs the threshold bench at tt with the evaluation step at 0.05 ns and at 0.025 ns |
+| `make datasheet` | runs `model`, `amp` and `dac` at every corner and draws the datasheet's plots into `doc/` |
 
 ## Layout of the repository
 
@@ -117,7 +105,9 @@ make test       # set-up, then the unit tests and signoff run on every configura
 | circuits | one SPICE subcircuit per leaf block, and `channel.spice`, which joins them |
 | layout | the DAC's klayout.db script and the script that draws its picture |
 | rtl | the synapse in SystemVerilog |
-| benches | ngspice testbenches, the channel testbenches' logic sides, the INL, loop-margin and threshold scripts that run after their decks, and the crossings runner |
-| tests | unit tests of those scripts, and the planted faults in `tests/faults` |
+| model | the real-number SystemVerilog model of the channel and of the synapse, its block decks, its command bench and the decorrelation fit |
+| flow | the synapse's OpenROAD configuration, constraints and flow script |
+| benches | ngspice testbenches, the channel testbenches' logic sides, the synapse's testbench and reset test, the INL, loop-margin and threshold scripts that run after their decks, and the crossings runner |
+| tests | unit tests of those scripts and of the fit, and the planted faults in `tests/faults` |
 | signoff | the channel and DAC configurations, the specification's locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings and the DAC layout picture |
+| doc | the datasheet with its plots and their generator, the design review table, the design notes and the crossings |

@@ -32,15 +32,20 @@ def read_levels(path):
     return levels
 
 
-def end_point_inl(levels):
-    """Largest deviation from the line through the first and last levels, in LSB, and the slope sign."""
+def inl_per_code(levels):
+    """Deviation of each level from the line through the first and last levels, in LSB, and the LSB."""
     if len(levels) < 3:
         raise LevelError("too few levels for an end-point line")
     lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
     if lsb == 0 or not math.isfinite(lsb):
         raise LevelError("first and last levels are equal, so the DAC has no slope")
-    worst = max(abs((level - levels[0]) / lsb - code) for code, level in enumerate(levels))
-    return worst, (1 if lsb > 0 else -1), lsb
+    return [(level - levels[0]) / lsb - code for code, level in enumerate(levels)], lsb
+
+
+def end_point_inl(levels):
+    """Largest deviation from the line through the first and last levels, in LSB, and the slope sign."""
+    errors, lsb = inl_per_code(levels)
+    return max(abs(error) for error in errors), (1 if lsb > 0 else -1), lsb
 
 
 def main(argv):

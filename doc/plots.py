@@ -164,14 +164,11 @@ def load_amp(folder):
 def load_dac(folder):
     path = folder / "dac_codes.txt"
     try:
-        levels = inl.read_levels(path)
-        worst, _, lsb = inl.end_point_inl(levels)
+        errors, lsb = inl.inl_per_code(inl.read_levels(path))
     except inl.LevelError as error:
         raise DataError(str(error))
-    errors = [(level - levels[0]) / lsb - code for code, level in enumerate(levels)]
-    if not math.isclose(max(abs(error) for error in errors), worst, rel_tol=1e-9, abs_tol=1e-12):
-        raise DataError(f"{path}: INL per code does not match end_point_inl")
-    return {"code": list(range(len(levels))), "inl": errors, "worst": worst, "lsb_mv": 1e3 * abs(lsb)}
+    worst = max(abs(error) for error in errors)
+    return {"code": list(range(len(errors))), "inl": errors, "worst": worst, "lsb_mv": 1e3 * abs(lsb)}
 
 
 def load(runs):

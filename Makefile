@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 CONFIG := signoff/rudder.toml
 IVERILOG ?= iverilog
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
 .PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep datasheet clean
 
@@ -8,11 +10,18 @@ all: logic
 
 # SET-UP
 # signoff, ngspice, Icarus and OpenROAD come with the machine image; pytest and matplotlib are installed here.
-setup:
+# The distribution's python3 refuses packages outside a virtual environment, so every Python step runs
+# from one under build/ that also sees the system's KLayout module and NumPy.
+setup: $(VENV)/installed
+
+$(VENV)/installed:
 	@for tool in signoff ngspice $(IVERILOG) vvp openroad yosys python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 matplotlib==3.11.2
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==9.2.0 matplotlib==3.11.2
+	$(PYTHON) -c "import klayout.db, klayout.lay, numpy, matplotlib, pytest"
+	touch $@
 
 # LOGIC FOR CO-SIMULATION
 logic: build/channel_logic.vvp build/channel_sequence_logic.vvp
@@ -27,12 +36,12 @@ build/channel_sequence_logic.vvp: rtl/synapse.sv benches/channel_sequence_logic.
 
 # LAYOUT
 # The DAC, drawn by its klayout.db script. The PNG in doc/ is drawn from that GDS and committed.
-layout:
+layout: setup
 	@mkdir -p build/layout
-	python3 layout/dac.py build/layout/dac.gds
+	$(PYTHON) layout/dac.py build/layout/dac.gds
 
 layout-png: layout
-	python3 layout/png.py build/layout/dac.gds doc/dac_layout.png dac
+	$(PYTHON) layout/png.py build/layout/dac.gds doc/dac_layout.png dac
 
 # MAIN JOB
 # The whole channel at the typical corner, printing every pattern's spin.
@@ -46,7 +55,7 @@ test: setup
 	$(MAKE) signoff
 
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: logic layout
 	@set -o pipefail; status=0; \
@@ -62,7 +71,7 @@ signoff: logic layout
 # doc/crossings.rst, failures too.
 crossings: setup logic layout
 	cat signoff/rudder.toml benches/crossing_corners.toml > build/crossings.toml
-	python3 benches/crossings.py 4
+	$(PYTHON) benches/crossings.py 4
 
 # THRESHOLD AT HALF THE STEP
 # Outside CI: the trip code at tt with the evaluation step at 0.05 ns and at 0.025 ns, which must agree.
@@ -80,7 +89,7 @@ datasheet: setup logic layout layout-png
 	signoff sim $(CONFIG) model --out build/signoff/datasheet_model | tee build/datasheet_model.txt && \
 	signoff sim $(CONFIG) amp --out build/signoff/datasheet_amp | tee build/datasheet_amp.txt && \
 	signoff sim $(CONFIG) dac --samples 0 --out build/signoff/datasheet_dac | tee build/datasheet_dac.txt
-	python3 doc/plots.py build/signoff doc
+	$(PYTHON) doc/plots.py build/signoff doc
 
 clean:
 	rm -rf build

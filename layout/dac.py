@@ -1,15 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-import klayout.db as db
-
-# LAYERS
-NWELL, DNWELL = (64, 20), (64, 18)
-DIFF, TAP, POLY, LICON, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
-NSDM, PSDM = (93, 44), (94, 20)
-LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-CAPM = (89, 44)
-TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+from primitives import CAPM, DNWELL, M1, M2, M3, M4, NSDM, NWELL, PSDM, SD, VIA3, fet, li_tail, new_cell, snap, tap_stripe
 
 # SIZES
 # These must agree with circuits/dac.spice.
@@ -38,13 +30,6 @@ NWELL_INV, NWELL_DRV = (0.2, 2.2), (4.3, 6.1)
 DNWELL_X = (10.7, 15.0)
 X_EDGE = 16.5                         # the array's wires drop to met1 here
 
-SD = 0.29                             # source or drain, contact included
-DIFF_LEN = 2 * SD + L_GATE
-
-
-def snap(value):
-    return round(value * 200) / 200
-
 
 def row_y(row):
     return row * PITCH
@@ -56,88 +41,6 @@ def origin(row, col):
 
 def rail_x(name):
     return sum(RAIL[name]) / 2
-
-
-class Cell:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        assert x2 > x1 and y2 > y1, (layer, x1, y1, x2, y2)
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, round(snap(x) * 1000), round(snap(y) * 1000)))
-
-    # CONTACTS
-    def mcon(self, x, y):
-        self.square(MCON, x, y, 0.085)
-        self.square(M1, x, y, 0.18)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.075)
-        self.square(M1, x, y, 0.18)
-        self.square(M2, x, y, 0.2)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.1)
-        self.square(M2, x, y, 0.2)
-        self.square(M3, x, y, 0.25)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.1)
-        self.square(M3, x, y, 0.25)
-        self.square(M4, x, y, 0.25)
-
-    def stack(self, x, y):
-        self.via1(x, y)
-        self.via2(x, y)
-        self.via3(x, y)
-
-
-# DEVICES
-def contact_column(c, x, y1, y2):
-    count = int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-9) + 1
-    first = snap(y1 + (y2 - y1 - (count - 1) * 0.34 - 0.17) / 2 - 0.0025)
-    for index in range(count):
-        c.box(LICON, x, first + index * 0.34, x + 0.17, first + index * 0.34 + 0.17)
-    c.box(LI, x, first - 0.08, x + 0.17, first + (count - 1) * 0.34 + 0.25)
-
-
-def fet(c, x, yb, w, implant, gate_y, mirror=False):
-    """One finger, gate contact below the diffusion at gate_y. Returns the source's and drain's contact x and the gate's x."""
-    c.box(DIFF, x, yb, x + DIFF_LEN, yb + w)
-    c.box(implant, x - 0.125, yb - 0.125, x + DIFF_LEN + 0.125, yb + w + 0.125)
-    left, right = x + 0.06, x + SD + L_GATE + 0.06
-    contact_column(c, left, yb, yb + w)
-    contact_column(c, right, yb, yb + w)
-    gate = x + SD + L_GATE / 2
-    c.box(POLY, x + SD, yb - 0.13, x + SD + L_GATE, yb + w + 0.13)
-    c.box(POLY, x + SD, gate_y, x + SD + L_GATE, yb)
-    c.square(POLY, gate, gate_y, 0.165)
-    c.square(LICON, gate, gate_y, 0.085)
-    c.square(NPC, gate, gate_y, 0.185)
-    c.square(LI, gate, gate_y, 0.165)
-    c.mcon(gate, gate_y)
-    source, drain = left + 0.085, right + 0.085
-    return (drain, source, gate) if mirror else (source, drain, gate)
-
-
-def tap_stripe(c, x, y1, y2, implant):
-    c.box(TAP, x, y1, x + 0.41, y2)
-    c.box(implant, x - 0.125, y1 - 0.125, x + 0.41 + 0.125, y2 + 0.125)
-    contact_column(c, x + 0.12, y1, y2)
-    return x + 0.205
-
-
-def li_tail(c, x, y_from, y_to):
-    c.box(LI, x - 0.085, min(y_from, y_to - 0.085), x + 0.085, max(y_from, y_to + 0.085))
-    c.mcon(x, y_to)
 
 
 # TRANSISTORS
@@ -365,11 +268,9 @@ def array(c, x_spine):
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    c = Cell(layout, layout.create_cell("dac"))
+    c = new_cell("dac")
     array(c, transistors(c))
-    layout.write(path)
+    c.layout.write(path)
 
 
 if __name__ == "__main__":

@@ -35,13 +35,20 @@ build/channel_sequence_logic.vvp: rtl/synapse.sv benches/channel_sequence_logic.
 	$(IVERILOG) -g2012 -s channel_sequence_logic -o $@ $^
 
 # LAYOUT
-# The DAC, drawn by its klayout.db script. The PNG in doc/ is drawn from that GDS and committed.
+# Every drawn block has its own klayout.db script. The PNGs in doc/ are drawn from those GDS and committed.
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/primitives.py layout/png.py,$(wildcard layout/*.py)))))
+
 layout: setup
 	@mkdir -p build/layout
-	$(PYTHON) layout/dac.py build/layout/dac.gds
+	@for block in $(BLOCKS); do \
+	  echo "$(PYTHON) layout/$$block.py build/layout/$$block.gds"; \
+	  $(PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON) layout/png.py build/layout/dac.gds doc/dac_layout.png dac
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) layout/png.py build/layout/$$block.gds doc/$${block}_layout.png $$block || exit 1; \
+	done
 
 # MAIN JOB
 # The whole channel at the typical corner, printing every pattern's spin.

@@ -7,10 +7,8 @@ vsettle settle_ext 0 0
 vjoin noise_out buffer_in dc 0
 
 * LOOP PROBE
-* Middlebrook's double injection across the output route of the amplifier
-* Both probes reach nets inside the instance by their flattened names
-vprobe vamp xamp.drive dc 0 ac 0
-iprobe 0 xamp.drive dc 0 ac 0
+* Middlebrook's double injection where the level above joins the output stage to the output
+iprobe 0 amp_drive dc 0 ac 0
 
 .csparam vdd_c={vdd}
 
@@ -22,16 +20,16 @@ foreach state 0 1
   if v(ibias_amp) < 0.3
     echo "bias cell did not start"
   else
-    alter vprobe acmag = 1
+    alter vout_join acmag = 1
     alter iprobe acmag = 0
     ac dec 20 1m 10g
-    let tv = -v(xamp.drive)/v(vamp)
+    let tv = -v(amp_drive)/v(vamp)
     set voltage_plot = $curplot
 
-    alter vprobe acmag = 0
+    alter vout_join acmag = 0
     alter iprobe acmag = 1
     ac dec 20 1m 10g
-    let il = -i(vprobe)
+    let il = -i(vout_join)
     let ti = (1 - il)/il
     let tvi = {$voltage_plot}.tv
     let t = (tvi*ti - 1)/(tvi + ti + 2)

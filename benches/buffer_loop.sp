@@ -7,10 +7,8 @@ vsettle settle_ext 0 0
 vjoin noise_out buffer_in dc 0
 
 * LOOP PROBE
-* Middlebrook's double injection across the gate route of M2
-* Both probes reach nets inside the instance by their flattened names
-vprobe xbuf.gate xbuf.x dc 0 ac 0
-iprobe 0 xbuf.x dc 0 ac 0
+* Middlebrook's double injection where the level above joins M2's gate to node x
+iprobe 0 buffer_x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -18,16 +16,16 @@ op
 if v(ibias_amp) < 0.3
   echo "bias cell did not start"
 else
-  alter vprobe acmag = 1
+  alter vgate_join acmag = 1
   alter iprobe acmag = 0
   ac dec 20 1m 10g
-  let tv = -v(xbuf.x)/v(xbuf.gate)
+  let tv = -v(buffer_x)/v(buffer_gate)
   set voltage_plot = $curplot
 
-  alter vprobe acmag = 0
+  alter vgate_join acmag = 0
   alter iprobe acmag = 1
   ac dec 20 1m 10g
-  let il = -i(vprobe)
+  let il = -i(vgate_join)
   let ti = (1 - il)/il
   let tvi = {$voltage_plot}.tv
   let t = (tvi*ti - 1)/(tvi + ti + 2)

@@ -1,4 +1,4 @@
-.subckt fvf_buffer vdda vss in out ibias_buf
+.subckt fvf_buffer vdda vss in out ibias_buf x gate
 
 * BIAS MIRROR
 xmref ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -15,10 +15,5 @@ xm2 out gate vdda vdda sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=3
 * LOOP COMPENSATION
 xcx zero vdda sky130_fd_pr__cap_mim_m3_1 w=21 l=21 ; 0.9 pF
 xrz x zero vss sky130_fd_pr__res_high_po w=1 l=8.06 ; 3 kohm, zero near 60 MHz
-
-* WIRE LOADS
-cw_x x vss 5f ; estimate
-rw_gate x gate 10 ; estimate, gate route
-cw_out out vss 20f ; estimate, route to the amplifier
 
 .ends fvf_buffer

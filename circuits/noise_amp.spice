@@ -1,4 +1,4 @@
-.subckt noise_amp vdda vss in vcm_amp settle out ibias_amp
+.subckt noise_amp vdda vss in vcm_amp settle out ibias_amp drive
 
 * BIAS
 xmb0 ibias_amp ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 5 uA in
@@ -29,8 +29,6 @@ xcm2 second drive sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF
 
 * INPUT COUPLING
 xcin top in sky130_fd_pr__cap_mim_m3_1 w=178.7 l=178.7 ; 64 pF, bottom plate on the buffer side
-* The model leaves out the bottom plate, so its capacitance is added here at its high value
-cbottom in vss 1p
 * Five units in parallel against ten in series for Rf, so the gain holds at every resistor corner.
 * They are 4 % shorter than the Rf units so that the peak gain sits near 34 dB.
 xrin1 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
@@ -70,10 +68,5 @@ xminvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
 xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 nf=1 ; under half, so the lobe has one sign at every corner
 xmdummy_sum sum settle_b sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-
-* WIRE LOADS
-cw_sum sum vss 10f ; estimate
-rw_out drive out 10 ; estimate, output route
-cw_out out vss 20f ; estimate
 
 .ends noise_amp

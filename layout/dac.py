@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from primitives import CAPM, DNWELL, M1, M2, M3, M4, NSDM, NWELL, PSDM, SD, VIA3, fet, li_tail, new_cell, snap, tap_stripe
+from primitives import DNWELL, M1, M2, M3, M4, NSDM, NWELL, PSDM, VIA3, fet, li_tail, mim, new_cell, tap_stripe
 
 # SIZES
 # These must agree with circuits/dac.spice.
@@ -151,16 +151,7 @@ def unit(c, row, col, side=UNIT):
     x0, y0 = origin(row, col)
     inset = (UNIT - side) / 2
     x1, y1, x2, y2 = x0 + inset, y0 + inset, x0 + UNIT - inset, y0 + UNIT - inset
-    c.box(CAPM, x1, y1, x2, y2)
-    c.box(M3, x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
-
-    # The top plate's met4 covers the whole bottom plate, so every unit has the same overlap
-    # between its plates and the jumpers, which leave beyond it, add none.
-    c.box(M4, x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
-    margin = snap((side - 13 * 0.8 - 0.2) / 2)
-    for i in range(14):
-        for j in range(14):
-            c.box(VIA3, x1 + margin + i * 0.8, y1 + margin + j * 0.8, x1 + margin + i * 0.8 + 0.2, y1 + margin + j * 0.8 + 0.2)
+    mim(c, x1, y1, x2, y2)
     return x1, y1, x2, y2
 
 

@@ -121,3 +121,17 @@ def tap_stripe(c, x, y1, y2, implant):
 def li_tail(c, x, y_from, y_to):
     c.box(LI, x - 0.085, min(y_from, y_to - 0.085), x + 0.085, max(y_from, y_to + 0.085))
     c.mcon(x, y_to)
+
+
+# CAPACITORS
+def mim(c, x1, y1, x2, y2):
+    """A cap_mim_m3_1 on capm from (x1, y1) to (x2, y2): metal 3 below as the bottom plate, metal 4 over
+    the whole of it as the top plate, with a via3 array inside the capm."""
+    c.box(CAPM, x1, y1, x2, y2)
+    c.box(M3, x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+    c.box(M4, x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+    columns, rows = int((x2 - x1 - 1.0) / 0.8 + 1e-9) + 1, int((y2 - y1 - 1.0) / 0.8 + 1e-9) + 1
+    margin_x, margin_y = snap((x2 - x1 - (columns - 1) * 0.8 - 0.2) / 2), snap((y2 - y1 - (rows - 1) * 0.8 - 0.2) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            c.box(VIA3, x1 + margin_x + i * 0.8, y1 + margin_y + j * 0.8, x1 + margin_x + i * 0.8 + 0.2, y1 + margin_y + j * 0.8 + 0.2)

@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep datasheet clean
+.PHONY: all setup logic layout layout-png channel test pytest signoff crossings threshold-halfstep noise-shares datasheet clean
 
 all: logic
 
@@ -64,12 +64,27 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs side by side, each with its own log, and the logs follow in turn. Each line of
+# times gives a configuration's wall and CPU seconds (its simulators included).
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+TIMES := $(patsubst signoff/%.toml,build/%.time,$(CONFIGS))
+
 signoff: logic layout
-	@set -o pipefail; status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/scratch_*) continue;; esac; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( TIMEFORMAT="$$name %R %U %S"; \
+	    { time signoff run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status; } 2> build/$$name.time ) & \
 	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.log; \
+	  [ "$$(cat build/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "TIMES (configuration, wall s, user s, system s)"; \
+	cat $(TIMES); \
+	awk '{cpu += $$3 + $$4} END {printf "sum of run times: %.1f CPU-minutes\n", cpu / 60}' $(TIMES); \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
@@ -86,6 +101,13 @@ threshold-halfstep: layout
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --samples 0 --at max_step=5e-11,2.5e-11 \
 	  --out build/signoff/threshold_halfstep | tee build/threshold_halfstep.txt
+
+# NOISE SHARES
+# Outside CI: each device group's share of the output noise, on the schematics at every corner.
+noise-shares: setup layout
+	cat signoff/rudder.toml benches/noise_shares.toml > build/noise_shares.toml
+	set -o pipefail; signoff sim build/noise_shares.toml noise_shares --schematic --out build/signoff/noise_shares \
+	  | tee build/noise_shares.txt
 
 # DATASHEET
 # Outside CI: the model, amp and DAC runs behind the datasheet's plots, drawn into doc/ by doc/plots.py.

@@ -17,23 +17,9 @@ echo "noise_out_v = $&noise_out_v"
 if bias_running > 0.03
 
 * NOISE ENABLED
-* A summary point per frequency keeps each device's integrated noise, for the shares of output power.
-noise v(vamp) vsupa dec 40 10k 100meg 1
+noise v(vamp) vsupa dec 40 10k 100meg
 let vout_rms_mv = 1000*onoise_total
-let total = onoise_total^2
-let diodes = onoise_total.m.xsource.xmtop.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xsource.xmbottom.msky130_fd_pr__pfet_01v8^2
-let sink = onoise_total.m.xsource.xmsink1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink4.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink5.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsinkin.msky130_fd_pr__nfet_01v8^2
-let bias = onoise_total.m.xbias.xmn1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmp1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmp2.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmpnoise.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmn2a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2b.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2c.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2d.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmpbuf.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmpamp.msky130_fd_pr__pfet_01v8^2
-let share_noise_diodes_pct = 100*diodes/total
-let share_noise_sink_pct = 100*sink/total
-let share_bias_pct = 100*bias/total
-* everything else, mostly the buffer and amplifier
-let share_other_pct = 100 - share_noise_diodes_pct - share_noise_sink_pct - share_bias_pct
 echo "vout_rms_mv = $&vout_rms_mv"
-echo "share_noise_diodes_pct = $&share_noise_diodes_pct"
-echo "share_noise_sink_pct = $&share_noise_sink_pct"
-echo "share_bias_pct = $&share_bias_pct"
-echo "share_other_pct = $&share_other_pct"
 
 * NOISE DISABLED
 alter ven dc = 0

@@ -1,72 +1,75 @@
 .subckt noise_amp vdda vss in vcm_amp settle out ibias_amp drive
 
 * BIAS
-xmb0 ibias_amp ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 5 uA in
-xmb1 pbias ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmb2 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xmb0 ibias_amp ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 5 uA in
+xmb1 pbias ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmb2 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
 * INPUT STAGE
-xmtail tail ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; 20 uA
-xm1a mirror sum tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; weak inversion for tail headroom
-xm1b first vcm_amp tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xm3a mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xm3b first mirror vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmtail tail ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 25 uA
+xm1a mirror sum tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; weak inversion for tail headroom
+xm1b first vcm_amp tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xm3a mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xm3b first mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * SECOND STAGE
 * Non-inverting through the nfet mirror, so that the outer Miller loop is negative feedback
-xm5 fold first vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xm6 fold fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xm7 second fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xm8 second pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
+xm5 fold first vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xm6 fold fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xm7 second fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xm8 second pbias vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; 10 uA
 
 * OUTPUT STAGE
-xm9 drive second vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xm10 drive pbias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1 ; 30 uA
+xm9 drive second vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
+xm10 drive pbias vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; 30 uA
 
 * NESTED MILLER COMPENSATION
 xcm1 first drive sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 ; 215 fF, loop crossing near 3 MHz
 xcm2 second drive sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF
 
 * INPUT COUPLING
-xcin top in sky130_fd_pr__cap_mim_m3_1 w=178.7 l=178.7 ; 64 pF, bottom plate on the buffer side
-* Five units in parallel against ten in series for Rf, so the gain holds at every resistor corner.
-* They are 4 % shorter than the Rf units so that the peak gain sits near 34 dB.
-xrin1 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
-xrin2 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
-xrin3 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
-xrin4 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
-xrin5 top sum vss sky130_fd_pr__res_high_po w=0.35 l=119.5
+xcin top in sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17 m=64 ; 64 pF in 64 units, bottom plate on the buffer side
+
+* Rin and Rf are drawn from one res_high_po segment, four in parallel against thirteen in series, so
+* the gain of 52 holds at every resistor corner and the peak sits near 34 dB.
+xrin1 top sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrin2 top sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrin3 top sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrin4 top sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
 
 * FEEDBACK
-* Ten units in series, each with its own substrate capacitance, so that Rf is simulated as distributed
-xrf1 out f1 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf4 f3 f4 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf8 f7 f8 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf9 f8 f9 vss sky130_fd_pr__res_high_po w=0.35 l=124.5
-xrf10 f9 sum vss sky130_fd_pr__res_high_po w=0.35 l=124.5
+* Thirteen segments in series, each with its own substrate capacitance, so that Rf is simulated as distributed
+xrf1 out f1 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf4 f3 f4 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf8 f7 f8 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf9 f8 f9 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf10 f9 f10 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf11 f10 f11 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf12 f11 f12 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
+xrf13 f12 sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
 
 * SETTLE SWITCHES
 * The shunts across Rf and Rin keep the 50:1 ratio, with the Rin switch fifty times wider than the
 * Rf switch, so the loop gain barely changes while Cin charges from the output.
 xrsf out shunt_f vss sky130_fd_pr__res_high_po w=0.35 l=23.4 ; 24 kohm
-xmsf shunt_f settle sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmsf shunt_f settle sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xrsi sum shunt_i vss sky130_fd_pr__res_high_po w=5 l=6.3 ; 490 ohm
-xmsi shunt_i settle top vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 nf=1
+xmsi shunt_i settle top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * CHARGE CANCELLATION
 * Charge left on Cin when settle falls reaches the output fifty times larger, and charge left on sum
 * makes a lobe of up to 200 mV lasting 150 ns, so dummies switched in antiphase take back the channel
 * charge of the switches on each side. The inverter trips high, so the dummies turn on while the main
 * switches turn off rather than a nanosecond later.
-xminvp settle_b settle vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xminvp settle_b settle vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xminvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
-xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 nf=1 ; under half, so the lobe has one sign at every corner
+xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
+xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; under half, so the lobe has one sign at every corner
 xmdummy_sum sum settle_b sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 .ends noise_amp

@@ -135,3 +135,31 @@ def mim(c, x1, y1, x2, y2):
     for i in range(columns):
         for j in range(rows):
             c.box(VIA3, x1 + margin_x + i * 0.8, y1 + margin_y + j * 0.8, x1 + margin_x + i * 0.8 + 0.2, y1 + margin_y + j * 0.8 + 0.2)
+
+
+# POLY RESISTORS
+RPM, POLY_RES = (86, 20), (66, 13)
+
+
+def poly_resistor(c, x, y, w, length):
+    """A res_high_po of width w whose body runs up from (x, y) for length, between two contact heads of
+    2 um slots. The marker covers the body only, which is what Magic and the model call l. Returns the
+    centres of the bottom and top heads, on metal 1."""
+    head = 2.08
+    c.box(POLY, x, y - head, x + w, y + length + head)
+    c.box(POLY_RES, x, y, x + w, y + length)
+    slots = max(1, int((w - 0.16 + 0.52) / 0.71 + 1e-9))
+    first = snap(x + (w - (slots - 1) * 0.71 - 0.19) / 2)
+    for y1 in (y - 2.0, y + length):
+        for index in range(slots):
+            left = first + index * 0.71
+            c.box(LICON, left, y1, left + 0.19, y1 + 2.0)
+            for row in range(5):
+                c.square(MCON, left + 0.095, y1 + 0.28 + row * 0.36, 0.085)
+        c.box(LI, x, y1 - (0.08 if y1 < y else 0), x + w, y1 + 2.0 + (0.08 if y1 > y else 0))
+        c.box(M1, x + w / 2 - max(w, 0.36) / 2, y1 + 0.05, x + w / 2 + max(w, 0.36) / 2, y1 + 1.95)
+    grow_x = max(0.2, (1.27 - w) / 2)
+    c.box(NPC, x - 0.095, y - head - 0.095, x + w + 0.095, y + length + head + 0.095)
+    c.box(PSDM, x - 0.11, y - head - 0.11, x + w + 0.11, y + length + head + 0.11)
+    c.box(RPM, x - grow_x, y - head - 0.2, x + w + grow_x, y + length + head + 0.2)
+    return (x + w / 2, y - 1.0), (x + w / 2, y + length + 1.0)

@@ -96,7 +96,7 @@ def run_spice(name, deck, run_dir):
     (folder / "run.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=SPICE_TIMEOUT_S)
+                                timeout=SPICE_TIMEOUT_S, env=dict(os.environ, ROOT=str(ROOT)))
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:

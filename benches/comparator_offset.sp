@@ -1,0 +1,154 @@
+* StrongARM comparator: trip point through equal source impedances, from either latch state
+
+.csparam vdd_c={vdd}
+.param max_step=0.025n
+.csparam step_limit={max_step}
+
+* SUPPLY
+vsupply vdd_ext 0 {vdd}
+rsupply vdd_ext vdd 2
+
+* CLOCK AND ENABLE
+* The clock falls at 5 ns and every 20 ns after, so cycle k evaluates from 20k+5 to 20k+15 ns.
+vclock clk_src 0 pulse({vdd} 0 5n 0.2n 0.2n 9.8n 20n)
+rclock clk_src clk 100
+venable en_src 0 {vdd}
+renable en_src en 100
+
+* INPUTS
+* Both inputs see the DAC's output impedance, so that neither kickback nor settling favours one side.
+* The control writes their levels before each run.
+vpositive inp_src 0 pwl(0 0.8 1 0.8)
+vnegative inn_src 0 pwl(0 0.8 1 0.8)
+rpositive inp_src inp 1k
+cpositive inp 0 110f
+rnegative inn_src inn 1k
+cnegative inn 0 110f
+
+* COMPARATOR
+xdut vdd 0 clk en inp inn spin comparator
+cspin spin 0 5f  ; synapse input, estimate
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.control
+set num_threads=1
+
+* BISECTION
+* Each run makes four decisions: a large negative input that leaves spin at 0, the rising trial,
+* a large positive input that leaves spin at 1, and the falling trial. The two trials are bisected
+* apart, because the latch's state moves the trip point by a fraction of a millivolt, and the offset
+* is their mean. The step is held to step_limit throughout.
+let common = 0.8
+let span = 0.06
+let preset = 0.08
+let iterations = 13
+let half = vdd_c/2
+
+let period = 20n
+let first_fall = 5n
+let sample = 0.025n
+let cycles = 4
+let stop_time = cycles*period
+
+* Vectors made before the first run live in the constant plot, where every run's plot sees them.
+let rising_trial = 0
+let falling_trial = 0
+let levels = vector(cycles)
+let decision = vector(cycles)
+let wave = vector(4*cycles - 2)
+let sign = 1
+let cycle = 0
+let point = 0
+
+let rising_low = -span
+let rising_high = span
+let falling_low = -span
+let falling_high = span
+let iteration = 0
+while iteration lt iterations
+  let rising_trial = (rising_low + rising_high)/2
+  let falling_trial = (falling_low + falling_high)/2
+  let levels[0] = -preset
+  let levels[1] = rising_trial
+  let levels[2] = preset
+  let levels[3] = falling_trial
+
+  * inputs change 3 ns into each precharge
+  let sign = 1
+  foreach source vpositive vnegative
+    let wave[1] = common + sign*levels[0]/2
+    let cycle = 1
+    while cycle lt cycles
+      let point = 4*cycle - 2
+      let wave[point] = first_fall + (cycle - 1)*period + 13n
+      let wave[point + 1] = common + sign*levels[cycle - 1]/2
+      let wave[point + 2] = first_fall + (cycle - 1)*period + 13.5n
+      let wave[point + 3] = common + sign*levels[cycle]/2
+      let cycle = cycle + 1
+    end
+    alter $source pwl = wave
+    let sign = -1
+  end
+
+  save spin
+  tran $&sample $&stop_time 0 $&step_limit
+  linearize spin
+
+  * spin just before each rising clock edge
+  let cycle = 0
+  while cycle lt cycles
+    let decision[cycle] = spin[floor((first_fall + cycle*period + 9.7n)/sample + 0.5)] gt half
+    let cycle = cycle + 1
+  end
+
+  if decision[0] ne 0
+    echo "comparator_offset.sp: the negative preset left spin at 1"
+    quit 1
+  end
+  if decision[2] ne 1
+    echo "comparator_offset.sp: the positive preset left spin at 0"
+    quit 1
+  end
+  if decision[1] eq 1
+    let rising_high = rising_trial
+  else
+    let rising_low = rising_trial
+  end
+  if decision[3] eq 1
+    let falling_high = falling_trial
+  else
+    let falling_low = falling_trial
+  end
+  let iteration = iteration + 1
+end
+
+* A trip point outside the span leaves the bisection at its edge.
+let resolution = 2*span/2^iterations
+if rising_low le -span + resolution
+  echo "comparator_offset.sp: the rising trip point lies below -$&span V"
+  quit 1
+end
+if rising_high ge span - resolution
+  echo "comparator_offset.sp: the rising trip point lies above $&span V"
+  quit 1
+end
+if falling_low le -span + resolution
+  echo "comparator_offset.sp: the falling trip point lies below -$&span V"
+  quit 1
+end
+if falling_high ge span - resolution
+  echo "comparator_offset.sp: the falling trip point lies above $&span V"
+  quit 1
+end
+
+let rising_mv = 500*(rising_low + rising_high)
+let falling_mv = 500*(falling_low + falling_high)
+let offset_mv = (rising_mv + falling_mv)/2
+let hysteresis_mv = rising_mv - falling_mv
+echo "rising_trip_mv = $&rising_mv"
+echo "falling_trip_mv = $&falling_mv"
+echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+.endc
+
+.end

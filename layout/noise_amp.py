@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from primitives import (LI, M1, M2, M3, M4, NPC, NSDM, NWELL, PSDM, fet, li_tail, mim, new_cell, poly_resistor,
+from primitives import (LI, M1, M2, M3, M4, NSDM, NWELL, PSDM, fet, li_tail, mim, new_cell, poly_resistor,
                         snap, tap_stripe)
 
 # SIZES
@@ -49,11 +49,7 @@ def device(c, x, yb, size, implant, gate_y):
     if fingers == 1:
         source, drain, gate = result
         return [source, drain], [gate]
-
-    # Gate contacts closer than the NPC spacing are covered by one NPC box.
-    columns, gates = result
-    c.box(NPC, gates[0] - 0.185, gate_y - 0.185, gates[-1] + 0.185, gate_y + 0.185)
-    return columns, gates
+    return result
 
 
 def hline(c, layer, x1, x2, y, half=0.18):

@@ -101,6 +101,8 @@ def fet(c, x, yb, w, implant, gate_y, mirror=False, length=L_MIN, fingers=1):
             c.box(POLY, gate - length / 2, yb + w, gate + length / 2, gate_y)
         gate_contact(c, gate, gate_y)
     if fingers > 1:
+        # Gate contacts closer than the NPC spacing share one NPC box along the strap.
+        c.box(NPC, gates[0] - 0.185, gate_y - 0.185, gates[-1] + 0.185, gate_y + 0.185)
         c.box(POLY, gates[0] - 0.165, gate_y - 0.165, gates[-1] + 0.165, gate_y + 0.165)
         c.box(LI, gates[0] - 0.165, gate_y - 0.165, gates[-1] + 0.165, gate_y + 0.165)
         c.box(M1, gates[0] - 0.18, gate_y - 0.18, gates[-1] + 0.18, gate_y + 0.18)

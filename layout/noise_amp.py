@@ -17,7 +17,7 @@ SIZE = {
     "mdummy_sum": (1.0, 1, 0.15), "mdummy_shunt": (4.0, 9, 0.15), "mdummy_top": (4.0, 15, 0.18),
     "minvp": (4.0, 4, 0.15), "minvn": (1.0, 1, 0.15),
 }
-CM1, CM2 = 10.2, 6.9
+CM1, CM2 = (10.2, 10.2), (6.9, 6.9)    # w along x, l along y
 CIN_UNIT, CIN_SIDE = 22.17, 8        # 64 units
 R_WIDTH, R_LENGTH = 0.35, 95.55       # one segment of Rin and Rf
 RSF = (0.35, 23.4)
@@ -381,24 +381,26 @@ def settle(c, x_shunt, y_shunt):
 
 # MILLER CAPACITORS
 def miller(c, x_second, x_drive, first, y_second, y_drive):
-    x1 = 10.0
+    """Both capacitors hang left of one edge at x_edge, where their plates leave, so a wider one grows
+    into the free space beside the core."""
+    x_edge = 20.2
     y_cm2, y_cm1 = 28.0, 40.0
-    mim(c, x1, y_cm2, x1 + CM2, y_cm2 + CM2)
-    mim(c, x1, y_cm1, x1 + CM1, y_cm1 + CM1)
+    mim(c, x_edge - CM2[0], y_cm2, x_edge, y_cm2 + CM2[1])
+    mim(c, x_edge - CM1[0], y_cm1, x_edge, y_cm1 + CM1[1])
 
     # bottom plates
     y_join = 24.0
-    c.box(M3, x1 + 1.5, y_join - 0.25, x1 + 2.5, y_cm2)
-    c.box(M3, x1 + 1.5, y_cm2 + CM2, x1 + 2.5, y_cm1)
-    hline(c, M3, x1 + 2.0, x_drive, y_join, half=0.25)
+    c.box(M3, x_edge - 2.5, y_join - 0.25, x_edge - 1.5, y_cm2)
+    c.box(M3, x_edge - 2.5, y_cm2 + CM2[1], x_edge - 1.5, y_cm1)
+    hline(c, M3, x_edge - 2.0, x_drive, y_join, half=0.25)
     c.via2(x_drive, y_join)
     vline(c, M2, x_drive, y_drive, y_join)
 
     # top plates leave on metal 4 to the right and drop to metal 3
-    for top, y, x_to, y_from in ((x1 + CM2, y_cm2 + CM2 / 2, x_second, y_second), (x1 + CM1, y_cm1 + CM1 / 2, *first)):
-        c.box(M4, top, y - 0.5, top + 2.0, y + 0.5)
-        c.via3(top + 1.6, y)
-        hline(c, M3, top + 1.6, x_to, y, half=0.25)
+    for y, x_to, y_from in ((y_cm2 + CM2[1] / 2, x_second, y_second), (y_cm1 + CM1[1] / 2, *first)):
+        c.box(M4, x_edge, y - 0.5, x_edge + 2.0, y + 0.5)
+        c.via3(x_edge + 1.6, y)
+        hline(c, M3, x_edge + 1.6, x_to, y, half=0.25)
         c.via2(x_to, y)
         vline(c, M2, x_to, y_from, y)
 

@@ -24,7 +24,7 @@ xm9 drive second vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=4 ad=0.725 as=0.7
 xm10 drive pbias vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; 30 uA
 
 * NESTED MILLER COMPENSATION
-xcm1 first drive sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 ; 215 fF, loop crossing near 3 MHz
+xcm1 first drive sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 ; 190 fF, loop crossing near 3 MHz at tt
 xcm2 second drive sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF
 
 * INPUT COUPLING

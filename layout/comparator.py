@@ -2,16 +2,16 @@
 import sys
 
 from primitives import (DIFF, L_MIN, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD, TAP, VIA1,
-                        contact_column, fet, gate_contact, new_cell)
+                        contact_column, fet, gate_contact, li_tail, new_cell, tap_stripe)
 
 # SIZES
 # These must agree with circuits/comparator.spice. The input pair is drawn as a cross-quad, two fingers of
 # W_INPUT/2 for each side, and the tail and both clock inverter devices as two mirrored fingers each.
-W_TAIL = 2.0
-W_INPUT, L_INPUT = 2.0, 0.5
-W_CROSS_N, W_CROSS_P = 1.0, 1.0
+W_TAIL = 6.0
+W_INPUT, L_INPUT = 3.0, 0.3
+W_CROSS_N, W_CROSS_P = 1.4, 1.0
 W_PRECHARGE = 0.5
-W_EVAL_P, W_EVAL_N = 1.26, 0.84
+W_EVAL_P, W_EVAL_N = 2.52, 1.68
 W_ENABLE_P, W_ENABLE_N = 0.42, 0.42
 W_SERIES_P, W_KEEP_P, W_LATCH_N = 0.84, 0.42, 0.42   # setp1, setp2; setp3; setn1 to setn3
 W_BUFFER1_P, W_BUFFER1_N = 0.84, 0.42
@@ -21,51 +21,66 @@ W_BUFFER2_P, W_BUFFER2_N = 1.68, 0.84
 # The StrongARM stage is mirrored about x = 0. Every height is the bottom of a diffusion or the centre
 # of a contact row or track.
 Y_TAP_VSS, Y_VSS_BOTTOM = 0.3, 0.505
-Y_TAIL_GATE, Y_TAIL = 1.15, 1.5
-Y_QUAD_BOTTOM = 3.1
-Y_CONTACT_BOTTOM, Y_CONTACT_MID, Y_CONTACT_TOP = 4.45, 4.9, 5.35
-Y_QUAD_TOP = 5.7
-Y_BAR_DINN, Y_BAR_DINP = 7.1, 7.7
-Y_CROSS_N = 8.1
-Y_TRACK_OUTB, Y_CROSS_GATE, Y_TRACK_OUTA = 9.3, 9.8, 10.3
-Y_PRECHARGE_GATE, Y_CROSS_P = 10.05, 10.4
-Y_OUT_LINK, Y_OUT_VIA = 11.0, 11.2
-Y_TAP_VDD, Y_VDD = 11.7, 11.905
+Y_TAIL_GATE, Y_TAIL = 1.15, 1.55
+Y_QUAD_BOTTOM = Y_TAIL + W_TAIL / 2 + 0.6
+Y_CONTACT_BOTTOM = Y_QUAD_BOTTOM + W_INPUT / 2 + 0.4
+Y_CONTACT_MID, Y_CONTACT_TOP = Y_CONTACT_BOTTOM + 0.45, Y_CONTACT_BOTTOM + 0.9
+Y_QUAD_TOP = Y_CONTACT_TOP + 0.4
+Y_BAR_DINN = Y_QUAD_TOP + W_INPUT / 2 + 0.4
+Y_BAR_DINP = Y_BAR_DINN + 0.6
+Y_CROSS_N = Y_BAR_DINN + 1.0
+Y_GAP = Y_CROSS_N + W_CROSS_N                 # top of the stage's nfets
+Y_JOG_OUTB, Y_CROSS_GATE, Y_JOG_OUTA = Y_GAP + 0.35, Y_GAP + 0.7, Y_GAP + 0.95
+Y_PRECHARGE_GATE, Y_CROSS_P = Y_GAP + 0.95, Y_GAP + 1.3
+Y_VDD = Y_CROSS_P + W_CROSS_P - 0.2
 
 # LATCH HEIGHTS
-Y_LATCH_P = 12.6
-Y_LATCH_GATE = 14.7
-Y_TRACK_Q, Y_TRACK_QB, Y_TRACK_ENB = 15.3, 15.9, 16.5
-Y_LATCH_N = 17.1
-Y_TAP_TOP, Y_VSS_TOP, Y_TOP = 18.4, 18.605, 19.1
+# The latch sits just above the stage's pfets with its own nfets below. outa and outb reach the set and
+# reset inputs below the nfet row, and the vss rail runs there too.
+Y_OUT_GATE = Y_CROSS_P + W_CROSS_P + 0.4
+Y_VSS_MID = Y_CROSS_P + W_CROSS_P + 0.38
+Y_LATCH_N = Y_CROSS_P + W_CROSS_P + 0.7
+Y_LATCH_GATE = Y_LATCH_N + W_BUFFER2_N + 0.28
+Y_LATCH_P = Y_LATCH_GATE + 0.36
+Y_TRACK_Q, Y_TRACK_ENB, Y_TRACK_QB = Y_LATCH_P + 0.4, Y_LATCH_P + 1.0, Y_LATCH_P + 1.6
+Y_TAP_LATCH = Y_LATCH_P + W_BUFFER2_P + 0.65   # clear of the qb track
+Y_VDD_TOP = Y_TAP_LATCH + 0.205
+Y_TOP = Y_TAP_LATCH + 0.7
+Y_EVAL_VIA = Y_LATCH_N + 0.3
 
 # CORE PLACES
-X_QUAD_EDGE = 0.935                  # half width of each quad row
-X_DRAIN, X_GATE_CONTACT = 0.79, 0.45
-X_DUMMY = (1.01, 1.51)
+X_QUAD_EDGE = 1.5 * SD + L_INPUT     # half width of each quad row
+X_DRAIN, X_GATE_CONTACT = SD / 2 + L_INPUT + SD / 2, 0.45
+X_DUMMY = (0.83, 0.83 + L_INPUT)     # clear of the gate contacts
 X_RISER = 1.2
-X_CROSS_GATE, X_CROSS_INNER, X_CROSS_OUTER = 0.57, 0.35, 0.79
+X_CROSS_GATE, X_CROSS_DRAIN, X_CROSS_SOURCE = 0.57, 0.35, 0.79
+X_JOG = 0.1                          # cross-coupling contacts, just past the axis
+X_CROSS_EDGE = 0.935
+X_OUT_CONTACT = 1.0                  # outa and outb gate contacts, jogged in from their columns
 X_PRECHARGE = 1.335                  # inner edge of each precharge strip
 X_PRECHARGE_LINK = 2.75
 X_LEFT, X_RIGHT = -7.9, 6.3
-X_VSS_STRAP = -7.6
+X_VSS_STRAP, X_VDD_STRAP = -7.6, 6.0
+X_LATCH_TAPS = (-6.65, 5.24)
+X_STAGE_TAPS = (-3.22, 2.81)
 X_CLOCK_CONTACT = 0.5
 
 # LATCH COLUMNS
-# Gate x of each column and where its contact sits, the poly jogging there when an output passes.
-PITCH = 1.3
+# Gate x of each column and where its contact sits, the poly jogging there when an output passes. The
+# columns stand at the least diffusion spacing, except where two jogged contacts face each other.
 COLUMNS = {
-    "buffer2": (-5 * PITCH, -5 * PITCH + 0.3),
-    "buffer1": (-4 * PITCH, -4 * PITCH + 0.3),
-    "set_keep": (-3 * PITCH, -3 * PITCH - 0.3),
-    "set_enable": (-2 * PITCH, -2 * PITCH),
-    "set_out": (-PITCH, -PITCH),
-    "reset_out": (PITCH, PITCH),
-    "reset_enable": (2 * PITCH, 2 * PITCH),
-    "reset_keep": (3 * PITCH, 3 * PITCH + 0.3),
-    "enable": (4 * PITCH, 4 * PITCH + 0.3),
+    "buffer2": (-5.6, -5.3),
+    "buffer1": (-4.6, -4.3),
+    "set_keep": (-3.3, -3.6),
+    "set_enable": (-2.3, -2.3),
+    "set_out": (-1.3, -1.3),
+    "reset_out": (1.3, 1.3),
+    "reset_enable": (2.3, 2.3),
+    "reset_keep": (3.3, 3.6),
+    "enable": (4.6, 4.9),
 }
-NWELL_BOX = (-7.2, 9.9, 5.9, 14.6)
+NWELL_STAGE = (-3.4, Y_CROSS_P - 0.5, 3.4, Y_CROSS_P + W_CROSS_P + 0.18)
+NWELL_LATCH = (-7.2, Y_LATCH_P - 0.2, 5.9, Y_TAP_LATCH + 0.59)
 
 
 # DRAWING HELPERS
@@ -204,10 +219,9 @@ def quad(c):
         wire(c, M1, -s * X_DRAIN, y_bottom, -s * X_RISER, y_bottom)
         wire(c, M1, -s * X_RISER, y_bottom, -s * X_RISER, bar)
         c.via1(-s * X_RISER, bar)
-        c.via1(s * X_DRAIN, bar)
-        c.via1(s * X_CROSS_INNER, bar)
-        c.box(M1, s * X_CROSS_INNER, bar - 0.18, s * X_DRAIN, bar + 0.18)
-        c.box(M2, s * X_CROSS_INNER, bar - 0.2, s * X_DRAIN, bar + 0.2)
+        c.via1(s * X_CROSS_SOURCE, bar)
+        c.box(M1, s * X_CROSS_SOURCE, bar - 0.18, s * X_DRAIN, bar + 0.18)
+        c.box(M2, s * X_CROSS_SOURCE, bar - 0.2, s * X_DRAIN, bar + 0.2)
         c.via1(s * X_PRECHARGE_LINK, bar)
         wire(c, M2, s * X_PRECHARGE_LINK, bar, -s * X_RISER, bar, 0.2)
 
@@ -218,43 +232,39 @@ def stage(c):
         finger(c, s * X_CROSS_GATE, Y_CROSS_N, W_CROSS_N, NSDM)
         finger(c, s * X_CROSS_GATE, Y_CROSS_P, W_CROSS_P, PSDM)
 
-        # one poly from the nfet through the pfet, with its contact jogged inside
+        # one poly from the nfet through the pfet
         c.box(POLY, s * (X_CROSS_GATE - L_MIN / 2), Y_CROSS_N + W_CROSS_N, s * (X_CROSS_GATE + L_MIN / 2), Y_CROSS_P)
-        c.box(POLY, s * (X_CROSS_INNER - 0.165), Y_CROSS_GATE - 0.165, s * (X_CROSS_GATE + L_MIN / 2), Y_CROSS_GATE + 0.165)
-        gate_contact(c, s * X_CROSS_INNER, Y_CROSS_GATE)
 
-        # drain node from the quad's bar to the nfet's inner source
+        # drain node from the quad's bar to the nfet's outer source
         bar = Y_BAR_DINP if s < 0 else Y_BAR_DINN
         y_n, y_p = Y_CROSS_N + W_CROSS_N / 2, Y_CROSS_P + W_CROSS_P / 2
-        mcon_narrow(c, s * X_CROSS_INNER, y_n)
-        wire(c, M1, s * X_CROSS_INNER, bar, s * X_CROSS_INNER, y_n)
+        mcon_narrow(c, s * X_CROSS_SOURCE, y_n)
+        wire(c, M1, s * X_CROSS_SOURCE, bar, s * X_CROSS_SOURCE, y_n)
 
-        # out from the nfet's outer drain to the pfet's
-        mcon_narrow(c, s * X_CROSS_OUTER, y_n)
-        mcon_narrow(c, s * X_CROSS_OUTER, y_p)
-        wire(c, M1, s * X_CROSS_OUTER, y_n, s * X_CROSS_OUTER, Y_OUT_VIA)
+        # out from the inner drains up to the set or reset input below the latch
+        mcon_narrow(c, s * X_CROSS_DRAIN, y_n)
+        mcon_narrow(c, s * X_CROSS_DRAIN, y_p)
+        wire(c, M1, s * X_CROSS_DRAIN, y_n, s * X_CROSS_DRAIN, Y_OUT_GATE)
+        wire(c, M1, s * X_CROSS_DRAIN, Y_OUT_GATE, s * X_OUT_CONTACT, Y_OUT_GATE)
 
-        # pfet's inner source to vdd
-        mcon_narrow(c, s * X_CROSS_INNER, y_p)
-        wire(c, M1, s * X_CROSS_INNER, y_p, s * X_CROSS_INNER, Y_VDD)
-        c.via1(s * X_CROSS_INNER, Y_VDD)
+        # pfet's outer source to the vdd rail over the row, above the precharge link
+        c.mcon(s * X_CROSS_SOURCE, Y_VDD)
+        c.via1(s * X_CROSS_SOURCE, Y_VDD)
 
     # one implant over each row, so that no gap between fingers falls under the implant spacing
-    c.box(NSDM, -X_QUAD_EDGE - 0.125, Y_CROSS_N - 0.125, X_QUAD_EDGE + 0.125, Y_CROSS_N + W_CROSS_N + 0.125)
+    c.box(NSDM, -X_CROSS_EDGE - 0.125, Y_CROSS_N - 0.125, X_CROSS_EDGE + 0.125, Y_CROSS_N + W_CROSS_N + 0.125)
     c.box(PSDM, -X_PRECHARGE - 3 * SD - 2 * L_MIN - 0.125, Y_CROSS_P - 0.125, X_PRECHARGE + 3 * SD + 2 * L_MIN + 0.125,
           Y_CROSS_P + W_CROSS_P + 0.125)
 
     # CROSS-COUPLING
-    # Each out crosses the axis on metal 2 to the other side's gate contact, outa above and outb below.
-    # Both gate contacts carry the same metal 1 from one track to the other, so that outa and outb see
-    # the same stub beside the nfets' drain nodes and the pfets' sources.
-    for s, track in ((-1, Y_TRACK_OUTA), (1, Y_TRACK_OUTB)):
-        via1_narrow(c, s * X_CROSS_OUTER, track)
-        wire(c, M2, s * X_CROSS_OUTER, track, -s * X_CROSS_INNER, track, 0.2)
-        via1_narrow(c, -s * X_CROSS_INNER, track)
-        c.box(M1, -s * X_CROSS_INNER - 0.13, Y_TRACK_OUTB - 0.16, -s * X_CROSS_INNER + 0.13, Y_TRACK_OUTA + 0.16)
-        for y in (Y_TRACK_OUTA, Y_TRACK_OUTB):
-            c.box(M1, s * X_CROSS_OUTER - 0.13, y - 0.16, s * X_CROSS_OUTER + 0.13, y + 0.16)
+    # Each gate crosses the axis in poly to a contact on the other side's drain metal, outa's above and
+    # outb's below, so that neither out needs a via or a track of its own.
+    for s, net_side, y in ((1, -1, Y_JOG_OUTA), (-1, 1, Y_JOG_OUTB)):
+        x_gate, x_contact, x_drain = s * X_CROSS_GATE, net_side * X_JOG, net_side * X_CROSS_DRAIN
+        wire(c, POLY, x_gate, y, x_contact, y, L_MIN)
+        gate_contact(c, x_contact, y)
+        wire(c, M1, x_contact, y, x_drain, y)
+    c.box(NPC, -X_JOG - 0.185, Y_JOG_OUTB - 0.185, X_JOG + 0.185, Y_JOG_OUTA + 0.185)   # one block over both contacts
 
     # PRECHARGE
     # Two fingers on each side with the gates strapped below: out inside, vdd between, the drain node outside.
@@ -264,8 +274,8 @@ def stage(c):
         contacts, _ = fet(c, x, Y_CROSS_P, W_PRECHARGE, PSDM, Y_PRECHARGE_GATE, fingers=2)
         inner, middle, outer = (contacts[0], contacts[1], contacts[2]) if s > 0 else (contacts[2], contacts[1], contacts[0])
         mcon_narrow(c, inner, y_link)
-        wire(c, M1, inner, y_link, inner, Y_OUT_LINK, 0.23)
-        wire(c, M1, inner, Y_OUT_LINK, s * X_CROSS_OUTER, Y_OUT_LINK)
+        wire(c, M1, inner, y_link, s * X_CROSS_DRAIN, y_link)
+        c.box(M1, s * X_CROSS_DRAIN - 0.115, y_link - 0.08, s * X_CROSS_DRAIN + 0.115, Y_CROSS_P + W_CROSS_P / 2)
         mcon_narrow(c, middle, y_link)
         wire(c, M1, middle, y_link, middle, Y_VDD)
         c.via1(middle, Y_VDD)
@@ -278,36 +288,30 @@ def stage(c):
         c.box(NPC, x + SD + L_MIN / 2 - 0.185, Y_PRECHARGE_GATE - 0.185, x + 2 * SD + 1.5 * L_MIN + 0.185, Y_PRECHARGE_GATE + 0.185)
 
     # CLOCK
-    # eval runs down the axis on metal 3 to the tail and across to both precharge straps, midway
-    # between the two cross-coupling tracks.
+    # eval runs down the axis on metal 3 to the tail and across to both precharge straps, between the
+    # two cross-coupling jogs.
     wire(c, M3, -1.92, Y_CROSS_GATE, 1.92, Y_CROSS_GATE, 0.3)
-    wire(c, M3, 0.0, Y_TAIL_GATE, 0.0, Y_LATCH_P + 0.3, 0.3)
-
-    # outa and outb rise on metal 3 to the latch's gate row
-    for s, column in ((-1, "set_out"), (1, "reset_out")):
-        x_gate = COLUMNS[column][1]
-        via_stack(c, s * X_CROSS_OUTER, Y_OUT_VIA, M3)
-        wire(c, M3, s * X_CROSS_OUTER, Y_OUT_VIA, x_gate, Y_OUT_VIA, 0.5)
-        wire(c, M3, x_gate, Y_OUT_VIA, x_gate, Y_LATCH_GATE, 0.3)
+    wire(c, M3, 0.0, Y_TAIL_GATE, 0.0, Y_EVAL_VIA, 0.3)
 
 
 # LATCH AND BUFFERS
-# Each column is a pfet below and an nfet above on one poly, contacted between them. Per column: pfet
+# Each column is an nfet below and a pfet above on one poly, contacted between them. Per column: pfet
 # and nfet widths, then the nets of the left and right contacts of the pfet and of the nfet.
 DEVICES = {
     "buffer2": (W_BUFFER2_P, W_BUFFER2_N, ("spin", "vdd"), ("spin", "vss")),
     "buffer1": (W_BUFFER1_P, W_BUFFER1_N, ("spin_b", "vdd"), ("spin_b", "vss")),
     "set_keep": (W_KEEP_P, W_LATCH_N, ("vdd", "q"), ("setmid", "q")),
     "set_enable": (W_SERIES_P, W_LATCH_N, ("q", "setp"), ("vss", "setmid")),
-    "set_out": (W_SERIES_P, W_LATCH_N, ("setp", "vdd"), ("setmid", "vss")),
-    "reset_out": (W_SERIES_P, W_LATCH_N, ("vdd", "resetp"), ("vss", "resetmid")),
+    "set_out": (W_SERIES_P, W_LATCH_N, ("setp", "vdd"), ("vss", "setmid")),
+    "reset_out": (W_SERIES_P, W_LATCH_N, ("vdd", "resetp"), ("resetmid", "vss")),
     "reset_enable": (W_SERIES_P, W_LATCH_N, ("resetp", "qb"), ("resetmid", "vss")),
     "reset_keep": (W_KEEP_P, W_LATCH_N, ("qb", "vdd"), ("qb", "resetmid")),
     "enable": (W_ENABLE_P, W_ENABLE_N, ("en_b", "vdd"), ("en_b", "vss")),
 }
-CROSSING = {"spin", "spin_b", "q", "qb", "en_b"}   # nets joining a pfet to the nfet above it
+INPUTS = {"set_out": -1, "reset_out": 1}   # columns gated by outa and outb, contacted below the nfets
+CROSSING = {"spin", "spin_b", "q", "qb", "en_b"}   # nets joining an nfet to the pfet above it
 TRACKS = {"q": Y_TRACK_Q, "qb": Y_TRACK_QB, "en_b": Y_TRACK_ENB}
-OUTPUTS = {"q": -3 * PITCH + 0.22, "qb": 3 * PITCH - 0.22, "en_b": 4 * PITCH - 0.22}   # where each leaves its li
+OUTPUTS = {"q": -3.3 + 0.22, "qb": 3.3 - 0.22, "en_b": 4.6 - 0.22}   # where each leaves its li
 GATE_TRACKS = {"buffer1": "q", "set_keep": "qb", "set_enable": "en_b", "reset_enable": "en_b", "reset_keep": "q"}
 
 
@@ -315,25 +319,33 @@ def latch(c):
     places = {}
     for name, (gate, contact) in COLUMNS.items():
         w_p, w_n, nets_p, nets_n = DEVICES[name]
-        left, right = finger(c, gate, Y_LATCH_P, w_p, PSDM)
-        finger(c, gate, Y_LATCH_N, w_n, NSDM)
-        c.box(POLY, gate - L_MIN / 2, Y_LATCH_P + w_p, gate + L_MIN / 2, Y_LATCH_N)
-        c.box(POLY, min(gate - L_MIN / 2, contact - 0.165), Y_LATCH_GATE - 0.165,
-              max(gate + L_MIN / 2, contact + 0.165), Y_LATCH_GATE + 0.165)
-        gate_contact(c, contact, Y_LATCH_GATE)
+        left, right = finger(c, gate, Y_LATCH_N, w_n, NSDM)
+        finger(c, gate, Y_LATCH_P, w_p, PSDM)
+        c.box(POLY, gate - L_MIN / 2, Y_LATCH_N + w_n, gate + L_MIN / 2, Y_LATCH_P)
+        if name in INPUTS:
+            x_contact = INPUTS[name] * X_OUT_CONTACT
+            c.box(POLY, gate - L_MIN / 2, Y_OUT_GATE, gate + L_MIN / 2, Y_LATCH_N)
+            c.box(POLY, min(gate - L_MIN / 2, x_contact - 0.165), Y_OUT_GATE - 0.165,
+                  max(gate + L_MIN / 2, x_contact + 0.165), Y_OUT_GATE + 0.165)
+            gate_contact(c, x_contact, Y_OUT_GATE)
+        else:
+            c.box(POLY, min(gate - L_MIN / 2, contact - 0.165), Y_LATCH_GATE - 0.165,
+                  max(gate + L_MIN / 2, contact + 0.165), Y_LATCH_GATE + 0.165)
+            gate_contact(c, contact, Y_LATCH_GATE)
         for x, net_p, net_n in ((left, nets_p[0], nets_n[0]), (right, nets_p[1], nets_n[1])):
             places.setdefault(net_p, []).append((x, "p", w_p))
             places.setdefault(net_n, []).append((x, "n", w_n))
 
-            # supplies to the taps by li
+            # vdd up to the top tap by li, vss down to its rail below the nfets
             if net_p == "vdd":
-                c.box(LI, x - 0.085, Y_TAP_VDD + 0.12, x + 0.085, Y_LATCH_P + 0.2)
+                c.box(LI, x - 0.085, Y_LATCH_P + w_p - 0.2, x + 0.085, Y_TAP_LATCH + 0.29)
             if net_n == "vss":
-                c.box(LI, x - 0.085, Y_LATCH_N + w_n - 0.2, x + 0.085, Y_TAP_TOP + 0.29)
+                li_tail(c, x, Y_LATCH_N + 0.2, Y_VSS_MID)
+                c.via1(x, Y_VSS_MID)
 
-            # outputs straight up from the pfet to the nfet
+            # outputs straight up from the nfet to the pfet
             if net_p == net_n and net_p in CROSSING:
-                c.box(LI, x - 0.085, Y_LATCH_P + 0.2, x + 0.085, Y_LATCH_N + 0.2)
+                c.box(LI, x - 0.085, Y_LATCH_N + 0.2, x + 0.085, Y_LATCH_P + 0.2)
 
     # one implant over each row
     first, last = COLUMNS["buffer2"][0] - SD - L_MIN / 2, COLUMNS["enable"][0] + SD + L_MIN / 2
@@ -353,11 +365,13 @@ def latch(c):
         c.box(M1, xs[0], y_n - 0.08, xs[-1], y_n + 0.08)
 
     # GATE ROW AND TRACKS
+    # The tracks run over the pfets, en_b between q and qb to keep the two halves apart.
     for name, net in GATE_TRACKS.items():
         contact = COLUMNS[name][1]
         wire(c, M1, contact, Y_LATCH_GATE, contact, TRACKS[net])
         c.via1(contact, TRACKS[net])
     for net, x in OUTPUTS.items():
+        c.box(LI, x - 0.085, Y_LATCH_P + 0.2, x + 0.085, TRACKS[net] + 0.085)
         c.mcon(x, TRACKS[net])
         c.via1(x, TRACKS[net])
     for net, track in TRACKS.items():
@@ -369,16 +383,14 @@ def latch(c):
         c.label(M2, net, OUTPUTS[net], TRACKS[net])
 
     # spin_b from the first buffer into the second's gate
-    x_spin_b, contact = -4 * PITCH - 0.22, COLUMNS["buffer2"][1]
+    x_spin_b, contact = COLUMNS["buffer1"][0] - 0.22, COLUMNS["buffer2"][1]
     c.box(LI, contact, Y_LATCH_GATE - 0.085, x_spin_b, Y_LATCH_GATE + 0.085)
 
     # PINS
-    x_spin = -5 * PITCH - 0.22
+    x_spin = COLUMNS["buffer2"][0] - 0.22
     c.mcon(x_spin, Y_LATCH_GATE)
     wire(c, M1, X_LEFT + 0.3, Y_LATCH_GATE, x_spin, Y_LATCH_GATE)
     c.label(M1, "spin", X_LEFT + 0.4, Y_LATCH_GATE)
-    for name in ("set_out", "reset_out"):
-        via_stack(c, COLUMNS[name][1], Y_LATCH_GATE, M3)
     x_enable = COLUMNS["enable"][1]
     c.via1(x_enable, Y_LATCH_GATE)
     wire(c, M2, x_enable, Y_LATCH_GATE, X_RIGHT, Y_LATCH_GATE, 0.2)
@@ -392,17 +404,22 @@ def clock_inverter(c):
         contacts, _ = strip(c, -(SD + L_MIN + SD / 2), yb, w, implant, L_MIN, 2)
         for x in (contacts[0], contacts[2]):
             if implant == PSDM:
-                c.box(LI, x - 0.085, Y_TAP_VDD + 0.12, x + 0.085, yb + 0.2)
+                c.box(LI, x - 0.085, yb + w - 0.2, x + 0.085, Y_TAP_LATCH + 0.29)
             else:
-                c.box(LI, x - 0.085, yb + w - 0.2, x + 0.085, Y_TAP_TOP + 0.29)
-    c.box(LI, -0.085, Y_LATCH_P + 0.2, 0.085, Y_LATCH_N + 0.2)
-    c.mcon(0.0, Y_LATCH_P + 0.3)
-    via_stack(c, 0.0, Y_LATCH_P + 0.3, M3)
+                c.box(LI, x - 0.085, Y_VSS_MID - 0.085, x + 0.085, yb + 0.2)
+    c.box(LI, -0.085, Y_LATCH_N + 0.2, 0.085, Y_LATCH_P + 0.2)
+
+    # vss joined under eval, clear of outa and outb on their way up
+    c.box(LI, contacts[0] - 0.085, Y_VSS_MID - 0.085, contacts[2] + 0.085, Y_VSS_MID + 0.085)
+    mcon_narrow(c, 0.0, Y_VSS_MID)
+    via1_narrow(c, 0.0, Y_VSS_MID)
+    c.mcon(0.0, Y_EVAL_VIA)
+    via_stack(c, 0.0, Y_EVAL_VIA, M3)
 
     # shared gates, contacted outside the eval li and strapped across it
     for s in (-1, 1):
         gate = s * (SD / 2 + L_MIN / 2)
-        c.box(POLY, gate - L_MIN / 2, Y_LATCH_P + W_EVAL_P / 2, gate + L_MIN / 2, Y_LATCH_N)
+        c.box(POLY, gate - L_MIN / 2, Y_LATCH_N + W_EVAL_N / 2, gate + L_MIN / 2, Y_LATCH_P)
         c.box(POLY, s * (SD / 2), Y_LATCH_GATE - 0.165, s * (X_CLOCK_CONTACT + 0.165), Y_LATCH_GATE + 0.165)
         gate_contact(c, s * X_CLOCK_CONTACT, Y_LATCH_GATE)
     wire(c, M1, -X_CLOCK_CONTACT, Y_LATCH_GATE, X_CLOCK_CONTACT, Y_LATCH_GATE, 0.36)
@@ -413,31 +430,42 @@ def clock_inverter(c):
 
 # SUPPLIES
 def supplies(c):
-    c.box(NWELL, *NWELL_BOX)
+    c.box(NWELL, *NWELL_STAGE)
+    c.box(NWELL, *NWELL_LATCH)
 
-    # vdd tap under its rail, between the stage's pfets and the latch's
-    tap_row(c, -7.0, 5.7, Y_TAP_VDD, NSDM)
-    wire(c, M2, NWELL_BOX[0], Y_VDD, NWELL_BOX[2], Y_VDD, 0.3)
+    # vdd taps beside the stage's pfets and above the latch's, joined by metal 3 at the right edge
+    for x in X_STAGE_TAPS:
+        centre = tap_stripe(c, x, Y_CROSS_P, Y_CROSS_P + W_CROSS_P, NSDM)
+        c.mcon(centre, Y_VDD)
+        c.via1(centre, Y_VDD)
+    wire(c, M2, NWELL_STAGE[0], Y_VDD, X_VDD_STRAP, Y_VDD, 0.3)
+    tap_row(c, -7.0, 5.7, Y_TAP_LATCH, NSDM)
+    wire(c, M2, NWELL_LATCH[0], Y_VDD_TOP, X_VDD_STRAP + 0.2, Y_VDD_TOP, 0.3)
     for x in (-6.28, -4.98, -4.12, -1.08, 1.08, 4.12, 5.42):
-        c.mcon(x, Y_VDD)
-        c.via1(x, Y_VDD)
-    c.label(M2, "vdd", NWELL_BOX[0] + 0.3, Y_VDD)
+        c.mcon(x, Y_VDD_TOP)
+        c.via1(x, Y_VDD_TOP)
+    for y in (Y_VDD, Y_VDD_TOP):
+        c.via2(X_VDD_STRAP, y)
+    wire(c, M3, X_VDD_STRAP, Y_VDD, X_VDD_STRAP, Y_VDD_TOP, 0.3)
+    c.label(M2, "vdd", NWELL_LATCH[0] + 0.3, Y_VDD_TOP)
 
-    # vss taps at the bottom and top, joined by metal 3 at the left edge
+    # vss tap at the bottom, and a rail under the latch's nfets joined to it by metal 3 at the left edge
     tap_row(c, -2.8, 2.8, Y_TAP_VSS, PSDM)
     wire(c, M2, X_VSS_STRAP, Y_VSS_BOTTOM, 2.8, Y_VSS_BOTTOM, 0.3)
     for x in (-2.2, -0.95, 0.95, 2.2):
         c.mcon(x, Y_VSS_BOTTOM)
         c.via1(x, Y_VSS_BOTTOM)
-    tap_row(c, -7.0, 5.7, Y_TAP_TOP, PSDM)
-    wire(c, M2, X_VSS_STRAP, Y_VSS_TOP, X_RIGHT, Y_VSS_TOP, 0.3)
-    for x in (-6.28, -4.98, -2.82, -1.08, 1.08, 2.82, 5.42):
-        c.mcon(x, Y_VSS_TOP)
-        c.via1(x, Y_VSS_TOP)
-    for y in (Y_VSS_BOTTOM, Y_VSS_TOP):
+    wire(c, M2, X_VSS_STRAP, Y_VSS_MID, X_RIGHT, Y_VSS_MID, 0.2)
+    for y in (Y_VSS_BOTTOM, Y_VSS_MID):
         c.via2(X_VSS_STRAP, y)
-    wire(c, M3, X_VSS_STRAP, Y_VSS_BOTTOM, X_VSS_STRAP, Y_VSS_TOP, 0.3)
-    c.label(M2, "vss", X_RIGHT - 0.3, Y_VSS_TOP)
+    wire(c, M3, X_VSS_STRAP, Y_VSS_BOTTOM, X_VSS_STRAP, Y_VSS_MID, 0.3)
+    c.label(M2, "vss", X_RIGHT - 0.3, Y_VSS_MID)
+
+    # substrate taps at both ends of the latch's nfets, which lie too far from the bottom tap
+    for x in X_LATCH_TAPS:
+        centre = tap_stripe(c, x, Y_LATCH_N, Y_LATCH_N + W_BUFFER2_N, PSDM)
+        li_tail(c, centre, Y_LATCH_N + 0.2, Y_VSS_MID)
+        c.via1(centre, Y_VSS_MID)
 
 
 def build(path):

@@ -17,7 +17,7 @@ SIZE = {
     "mdummy_sum": (1.0, 1, 0.15), "mdummy_shunt": (4.0, 9, 0.15), "mdummy_top": (4.0, 15, 0.18),
     "minvp": (4.0, 4, 0.15), "minvn": (1.0, 1, 0.15),
 }
-CM1, CM2 = (10.2, 10.2), (6.9, 6.9)    # w along x, l along y
+CM1, CM2 = (9.6, 9.6), (6.9, 6.9)    # w along x, l along y
 CIN_UNIT, CIN_SIDE = 22.17, 8        # 64 units
 R_WIDTH, R_LENGTH = 0.35, 95.55       # one segment of Rin and Rf
 RSF = (0.35, 23.4)

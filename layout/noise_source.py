@@ -8,8 +8,8 @@ from primitives import (DIFF, LI, LICON, M1, M2, M3, NPC, NSDM, NWELL, POLY, PSD
 # These must agree with circuits/noise_source.spice.
 W_TOP, W_BOTTOM, L_DIODE = 8.0, 4.0, 0.25
 W_SINK, L_SINK = 1.0, 2.0             # every sink finger, main and replica
-SINK_IN_FINGERS, STACK = 12, 5
-REPLICA = 100                         # copies of every stack device
+SINK_IN_FINGERS, STACK = 12, 3
+REPLICA = 24                          # copies of every stack device
 W_ENABLE, W_TIE, L_SWITCH = 0.42, 1.0, 0.15
 
 # REPLICA PLACES

@@ -11,9 +11,9 @@ xevalp eval clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.730
 xevaln eval clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 
 * STRONGARM LATCH
-xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; short for current at the 0.8 V common mode, 1 um2 of gate for offset
-xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.35 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 nf=1  ; short for current at the 0.8 V common mode, 1 um2 of gate for offset
+xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.35 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 nf=1
 xcrossna outa outb dinp vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 xcrossnb outb outa dinn vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 xcrosspa outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

@@ -381,3 +381,99 @@ Synapse timing
   flow's repair. Without the adder mapping the count maps to faster gates, and
   the routed setup slack is +1.07 ns at ss_n40C_1v60 (661 cells instead of
   497).
+
+Drawn noise path and comparator
+===============================
+
+Figures in this part are from ``signoff sim`` and ``signoff run`` runs of the
+block configurations and of the channel configuration with the drawn blocks
+listed, on 2026-12-21, at the corner named. Extracted means capacitance
+extraction of the drawn block, with the other blocks as stated. The final
+figures of every row are those of the CI run in the README.
+
+Layout primitives
+-----------------
+
+- **NPC spacing on multi-finger gates.** The gate contacts of short fingers
+  sit 0.44 um apart, so their NPC squares came 0.07 to 0.1 um apart and
+  failed the spacing rule. The shared transistor primitive now draws one NPC
+  box along the gate strap of any multi-finger device.
+
+Noise source
+------------
+
+Figures are from ``source_pole`` and ``noise``.
+
+- **Latch-up tap distance.** The first replica arrays were wider than 15 um
+  from any tap, and Magic's LU.2 and LU.3 rules failed in 104 and 72 places.
+  A substrate tap column now runs through the replica sink, and n-taps sit at
+  both ends and the middle of each diode row.
+- **noise_out's pole below its floor.** With the source drawn and the
+  follower's input extracted, noise_out carried 17.7 fF at slow against the
+  15 fF that the plan allows and 13.8 fF on the schematic. The routing inside
+  the source is 1.8 fF, within its 2 fF budget, and the rest is the
+  follower's input net (1.7 fF more than its devices) and the junctions. The
+  pole fell to 2.26 MHz at slow against the row's 2.9 MHz (2.71 MHz on the
+  schematic). The sink now runs at 1:36 of ibias_noise instead of 1:60 (three
+  fingers in series instead of five), which lowers the stack's resistance at
+  slow from 3.96 to 2.50 Mohm and puts the pole at 3.46 MHz at slow. noise_out
+  stays at 0.157 V at slow, above the sink's 0.1 V, and the output noise falls
+  by about 10 %.
+- **Extracted source too slow to simulate.** The replica at 100 times the
+  stack's width is 700 fingers in the layout, because its fingers must keep
+  the width of the stack's own fingers: wider ones fall into other model bins
+  and moved noise_out by 10 to 25 mV when noise_en changed. With it extracted
+  a release run at tt took 290 s against 46 s. The replica is now 24 copies,
+  120 fingers, and the whole channel run at tt takes 477 s with every drawn
+  block extracted (373 s with the source as a schematic). The residual noise
+  with noise_en low rises from about 7.5 to about 10 mV rms on the schematic,
+  which the deterministic mode of the next stage takes out anyway.
+
+Follower
+--------
+
+Figures are from ``buffer`` and ``buffer_loop``.
+
+- **Input net over the gates.** The first metal buses ran over the gates and
+  put 6.9 fF on the input. Every bus now runs above the diffusion and node x
+  leaves through the gap between the wells, which brings it to 4.6 fF, of which
+  2.2 fF faces the out well and is bootstrapped.
+- **Window margins by device name.** The margins were read from the vds and
+  vdsat of M1c and M2, which extraction renumbers. They now come from an input
+  ramp, as the distance from the operating point to where the incremental
+  gain falls 0.2 dB. A DC sweep fell back on gmin stepping at every point
+  under signoff's settings and took 4 minutes a corner, so the ramp is a
+  1 ms transient.
+- **Bulk fault lost to extraction.** The follower-bulk slip patched only the
+  netlist, which then failed LVS and left the simulated layout clean. It is now
+  drawn too: the pair's well tap is strapped to vdda instead of out, with the
+  netlist's bulk on vdda, and the extracted buffer's gain error at fast reads
+  1.97 dB.
+
+Amplifier
+---------
+
+Figures are from ``amp``, ``amp_loop``, ``amp_thd``, ``release`` and ``model``.
+
+- **Bandwidth short after extraction.** The first extracted run gave 3.65,
+  2.59 and 5.36 MHz at tt, slow and fast. With every wiring capacitor removed
+  from the extracted netlist it was still 2.70 MHz at slow, so the cause was
+  not the wiring. The schematic's single wide devices (the tail at w = 16, its
+  mirror input at w = 4) fall into other model bins than the drawn fingers,
+  and the old figures relied on a tail current above four times the
+  reference. The netlist is now written per finger, as drawn, and the tail
+  has ten fingers (25 uA).
+- **Stretch decorrelation lost.** With every block extracted, K at slow was
+  1.42e7 1/s against 1.53e7 on the schematic, below the stretch figure. The
+  first Miller capacitor went from 215 to 190 fF (10.2 to 9.6 um), which
+  raised the band at slow from 3.37 to 3.98 MHz and K to 1.55e7, with the
+  phase margin at slow still 62 degrees.
+- **Miller fault with room to grow.** Both Miller capacitors now hang left of
+  the edge where their plates leave, so the ten-fold slip of the first one
+  grows into free space and stays DRC clean and LVS matched in the patched
+  copy.
+- **Dummy geometry.** A 2 um charge-cancelling dummy beside the 4 um shunt
+  switch fingers gave offset contacts and poly on the switch's diffusion. The
+  dummy is nine 4 um fingers, 36 um, still under half the switch.
+- **Release slower at slow.** With the drawn amplifier the release recovery at
+  slow grew from 180 to 454 ns, inside the 640 ns hold.

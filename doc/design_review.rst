@@ -320,3 +320,144 @@ Review of the plan for the remaining work
        labelled in the top cell.
      - fault_layout in ``signoff/dac.toml``, and ``dac`` on the extracted
        netlist.
+
+Review of the model and synapse landing
+---------------------------------------
+
+The landing that completed the specification was reviewed by reading every
+changed circuit, the model and its command bench, the synapse, the flow's
+corners, the datasheet and the lock, and by a clean CI run with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Set-up installed pytest and matplotlib with the interpreter's own pip.
+       Where python3 is the distribution's (externally managed), set-up
+       stopped with exit 2 and neither ``make channel`` nor ``make test``
+       started.
+     - serious
+     - ``make setup`` makes a virtual environment under ``build/`` that sees
+       the system's site packages (KLayout and NumPy) and installs the two
+       packages into it. Every Python step of the Makefile and of the benches
+       runs from it.
+     - ``.ci/run`` on a clean clone with PATH limited to the system's
+       directories, where python3 is the distribution's 3.13.
+   * - M2
+     - K at slow was 2 % above the stretch figure and set by noise_out's
+       pole together with the amplifier's band, and 5 fF more on noise_out
+       took the stretch figure away. Nothing bounded that node before it was
+       drawn.
+     - serious
+     - noise_out's routing budget of 2 fF in the drawn source, a project row
+       on its pole, and K at slow given again with the path extracted. The
+       extracted node carried 17.7 fF, so the sink now runs at 1:36, and the
+       first Miller capacitor is 190 fF.
+     - ``source_pole`` in the noise source's configuration; ``model`` at slow
+       on the extracted path (README).
+   * - M3
+     - With noise_en low the amplifier still carries about 8 mV rms, so a
+       code within about 3 LSB of threshold decides at random.
+     - minor
+     - The deterministic mode of the next stage.
+     - Next stage.
+   * - M4
+     - The bias has no start-up once the supply is up, and a power-down mode
+       would leave it off.
+     - minor
+     - A start-up that acts with the supply up, with power-down.
+     - Next stage.
+   * - M5
+     - The locked DAC row's description named every corner while it runs at
+       the typical corner.
+     - minor
+     - The lock's description was corrected; no limit changed.
+     - ``signoff lock``.
+   * - M6
+     - The flow's input delay on the spins took the comparator's resolve
+       time at 1 LSB of overdrive, while in operation it often decides with
+       far less.
+     - minor
+     - The comparator's configuration measures the resolve time against
+       overdrive on the extracted layout at slow down to 10 uV, and the
+       flow's input delay takes the 10 uV figure.
+     - ``comparator_resolve`` in the comparator's configuration;
+       ``synapse_flow``.
+
+Review of the plan for drawn blocks and modes
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Once a block is extracted, the loop benches that broke their loops
+       across an estimated route inside it measure nothing, and the benches
+       that read devices by instance name fail.
+     - serious
+     - The buffer's x and gate and the amplifier's drive and out are ports,
+       joined in the level above, and the loop probes sit on those joins.
+       The window margins come from an input ramp. The per-device noise
+       shares run outside CI on the schematics (``make noise-shares``).
+     - ``buffer_loop``, ``amp_loop``, ``buffer`` and ``noise`` at every corner
+       with every drawn block extracted.
+   * - Q2
+     - Faults planted only in netlists stop reaching what is simulated once
+       the layouts are listed.
+     - serious
+     - The follower-bulk and Miller slips are planted in the layout script
+       and the netlist together, built with ``make layout``.
+     - Both fault entries in ``signoff/rudder.toml``.
+   * - Q3
+     - Four more configurations and extracted channel runs could push CI past
+       its limits on two cores.
+     - serious
+     - The configurations run side by side, and the Makefile prints each
+       one's wall and CPU time and their sum.
+     - The CI run's times (README).
+   * - Q4
+     - The settle state keeps the 50:1 ratio and leaves 4 to 5 mV rms at
+       vamp, so it cannot serve as a deterministic mode.
+     - serious
+     - A state that takes out the fifty-fold path, in the next stage.
+     - Next stage.
+   * - Q5
+     - Four channels on today's bias would split each mirror four ways.
+     - serious
+     - One bias branch per channel and line, in the cluster stage.
+     - Cluster stage.
+   * - Q6
+     - The drawn comparator's input may load the DAC, whose step at fast is
+       1 % above its floor.
+     - minor
+     - inp carries at most 3 fF of wiring, printed from extraction, and the
+       dac bench ran at fast with the extracted comparator before the layout
+       was listed.
+     - ``comparator_load`` in the comparator's configuration; ``dac_step`` at
+       fast.
+   * - Q7
+     - A 1 mV offset row can fail on the schematic alone with unequal source
+       impedances or a coarse time step.
+     - minor
+     - Both inputs are driven through equal impedances and the step is held
+       at 0.025 ns through each decision.
+     - ``comparator_offset``, unchanged at half the step.
+   * - Q8
+     - The ideal capacitor standing for Cin's bottom plate fails LVS once the
+       amplifier is drawn.
+     - minor
+     - Removed with the wire estimates. The extracted bottom plate is 0.50 pF
+       to vss.
+     - LVS of the amplifier.

@@ -7,8 +7,8 @@ from primitives import (DIFF, L_MIN, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWE
 # SIZES
 # These must agree with circuits/comparator.spice. The input pair is drawn as a cross-quad, two fingers of
 # W_INPUT/2 for each side, and the tail and both clock inverter devices as two mirrored fingers each.
-W_TAIL = 6.0
-W_INPUT, L_INPUT = 3.0, 0.3
+W_TAIL = 4.0
+W_INPUT, L_INPUT = 2.86, 0.35
 W_CROSS_N, W_CROSS_P = 1.4, 1.0
 W_PRECHARGE = 0.5
 W_EVAL_P, W_EVAL_N = 2.52, 1.68
@@ -51,7 +51,7 @@ Y_EVAL_VIA = Y_LATCH_N + 0.3
 # CORE PLACES
 X_QUAD_EDGE = 1.5 * SD + L_INPUT     # half width of each quad row
 X_DRAIN, X_GATE_CONTACT = SD / 2 + L_INPUT + SD / 2, 0.45
-X_DUMMY = (0.83, 0.83 + L_INPUT)     # clear of the gate contacts
+X_DUMMY = (X_QUAD_EDGE + 0.075, X_QUAD_EDGE + 0.075 + L_INPUT)
 X_RISER = 1.2
 X_CROSS_GATE, X_CROSS_DRAIN, X_CROSS_SOURCE = 0.57, 0.35, 0.79
 X_JOG = 0.1                          # cross-coupling contacts, just past the axis
@@ -61,23 +61,23 @@ X_PRECHARGE = 1.335                  # inner edge of each precharge strip
 X_PRECHARGE_LINK = 2.75
 X_LEFT, X_RIGHT = -7.9, 6.3
 X_VSS_STRAP, X_VDD_STRAP = -7.6, 6.0
-X_LATCH_TAPS = (-6.65, 5.24)
+X_LATCH_TAPS = (-7.55, 5.84)
 X_STAGE_TAPS = (-3.22, 2.81)
 X_CLOCK_CONTACT = 0.5
 
 # LATCH COLUMNS
-# Gate x of each column and where its contact sits, the poly jogging there when an output passes. The
-# columns stand at the least diffusion spacing, except where two jogged contacts face each other.
+# Gate x of each column and where its contact sits, the poly jogging there when an output passes.
+PITCH = 1.3
 COLUMNS = {
-    "buffer2": (-5.6, -5.3),
-    "buffer1": (-4.6, -4.3),
-    "set_keep": (-3.3, -3.6),
-    "set_enable": (-2.3, -2.3),
-    "set_out": (-1.3, -1.3),
-    "reset_out": (1.3, 1.3),
-    "reset_enable": (2.3, 2.3),
-    "reset_keep": (3.3, 3.6),
-    "enable": (4.6, 4.9),
+    "buffer2": (-5 * PITCH, -5 * PITCH + 0.3),
+    "buffer1": (-4 * PITCH, -4 * PITCH + 0.3),
+    "set_keep": (-3 * PITCH, -3 * PITCH - 0.3),
+    "set_enable": (-2 * PITCH, -2 * PITCH),
+    "set_out": (-PITCH, -PITCH),
+    "reset_out": (PITCH, PITCH),
+    "reset_enable": (2 * PITCH, 2 * PITCH),
+    "reset_keep": (3 * PITCH, 3 * PITCH + 0.3),
+    "enable": (4 * PITCH, 4 * PITCH + 0.3),
 }
 NWELL_STAGE = (-3.4, Y_CROSS_P - 0.5, 3.4, Y_CROSS_P + W_CROSS_P + 0.18)
 NWELL_LATCH = (-7.2, Y_LATCH_P - 0.2, 5.9, Y_TAP_LATCH + 0.59)
@@ -311,7 +311,7 @@ DEVICES = {
 INPUTS = {"set_out": -1, "reset_out": 1}   # columns gated by outa and outb, contacted below the nfets
 CROSSING = {"spin", "spin_b", "q", "qb", "en_b"}   # nets joining an nfet to the pfet above it
 TRACKS = {"q": Y_TRACK_Q, "qb": Y_TRACK_QB, "en_b": Y_TRACK_ENB}
-OUTPUTS = {"q": -3.3 + 0.22, "qb": 3.3 - 0.22, "en_b": 4.6 - 0.22}   # where each leaves its li
+OUTPUTS = {"q": -3 * PITCH + 0.22, "qb": 3 * PITCH - 0.22, "en_b": 4 * PITCH - 0.22}   # where each leaves its li
 GATE_TRACKS = {"buffer1": "q", "set_keep": "qb", "set_enable": "en_b", "reset_enable": "en_b", "reset_keep": "q"}
 
 

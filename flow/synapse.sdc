@@ -7,10 +7,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # COMPARATOR RESOLVE TIME
-# Falling clock edge to a settled spin, resolve_ns of benches/comparator.sp at the slow and fast corners.
-# That bench decides 1 LSB apart, so a spin with more overdrive can change earlier than the minimum
-# below. The spins' hold checks have about 11 ns to spare, which covers it.
-set resolve_slow 1.5
+# Falling clock edge to a settled spin on the extracted comparator. The slow figure covers a decision
+# with 10 uV of overdrive (2.67 ns in comparator_resolve at slow), so only decisions closer to the trip
+# point than that arrive later. The fast figure is a 1 LSB decision at fast; a spin with more overdrive
+# can change earlier, and the spins' hold checks have about 11 ns to spare, which covers it.
+set resolve_slow 2.8
 set resolve_fast 0.8
 
 # PORTS

@@ -47,23 +47,35 @@ module synapse (
   assign cfg_out = chain[18];
 
   // MULTIPLY-ACCUMULATE
-  // The spins arrive about 11.5 ns after the rising edge, so only the count of
-  // agreeing neighbours and a 9-way select lie on their path. The nine codes
-  // that the count can select are formed from the configuration alone.
+  // The spins arrive after the neighbours' comparators resolve, late in the
+  // cycle, so only the agreement count and a select lie on their path. The
+  // count is taken as two halves of four, each decoded one-hot, and their pairs
+  // pick one of the nine codes, which are formed from the configuration alone.
   function automatic logic [6:0] saturate(input logic signed [10:0] level);
     if (level < 0)        return 7'd0;
     else if (level > 127) return 7'd127;
     else                  return 7'(level);
   endfunction
 
-  logic [3:0] agreeing;            // 0 .. 8
-  logic [6:0] code_table [9];      // indexed by agreeing
+  function automatic logic [4:0] one_hot_count(input logic [3:0] bits);
+    return 5'b00001 << (3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]));
+  endfunction
+
+  logic [7:0] agree;
+  logic [4:0] low_count, high_count;   // one-hot, 0 .. 4
+  logic [8:0] total;                   // one-hot, 0 .. 8
+  logic [6:0] code_table [9];          // indexed by the count
   logic [6:0] target_next;
 
+  assign agree      = weights ~^ spins;
+  assign low_count  = one_hot_count(agree[3:0]);
+  assign high_count = one_hot_count(agree[7:4]);
+
   always_comb begin
-    agreeing = '0;
-    for (int k = 0; k < 8; k++)
-      agreeing = agreeing + {3'b000, weights[k] ~^ spins[k]};
+    total = '0;
+    for (int low = 0; low <= 4; low++)
+      for (int high = 0; high <= 4; high++)
+        total[low + high] = total[low + high] | (low_count[low] & high_count[high]);
   end
 
   always_comb
@@ -71,7 +83,11 @@ module synapse (
       code_table[count] = saturate(11'sd64 + 11'(signed'(bias))
                                    + 11'(2 * count - 8) * 11'(signed'({1'b0, coupling})));
 
-  assign target_next = code_table[agreeing];
+  always_comb begin
+    target_next = '0;
+    for (int count = 0; count <= 8; count++)
+      target_next = target_next | ({7{total[count]}} & code_table[count]);
+  end
 
   // The target is frozen while the chain shifts, so a refresh inside a shift
   // still returns to the last code computed from a whole configuration.

@@ -477,3 +477,62 @@ Figures are from ``amp``, ``amp_loop``, ``amp_thd``, ``release`` and ``model``.
   dummy is nine 4 um fingers, 36 um, still under half the switch.
 - **Release slower at slow.** With the drawn amplifier the release recovery at
   slow grew from 180 to 454 ns, inside the 640 ns hold.
+
+Comparator
+----------
+
+Figures are from ``comparator_offset``, ``comparator_resolve`` and
+``comparator``, on the extracted comparator.
+
+- **Offset from one-sided wiring.** The first extracted offset was +2.08,
+  +1.80 and +2.69 mV at tt, slow and fast against 0.03 mV on the schematic.
+  Averaging each mirror pair of couplings in a copy of the extracted netlist
+  found three causes: the clock inverter off the axis, which coupled clk and
+  eval more to one side, eval's metal 3 beside outa's crossing track, and
+  outb's crossing stub over the dinp column. The clock inverter is now two
+  mirrored fingers on the axis (so its nfet doubled to 0.84 um), eval runs
+  midway between the tracks, and both gate contacts carry the same metal. The
+  offset is 0.24, 0.18 and 0.31 mV.
+- **Resolve time doubled by wiring.** The 10 uV decision at slow took 4.15 ns
+  extracted against 2.21 ns on the schematic, because the wiring on outa,
+  outb, q and qb doubled the regeneration time constant (about 0.21 against
+  0.11 ns). The set and reset inputs now sit right above the stage, reached
+  by about 1 um of metal 1 instead of a metal 3 riser and 4.5 um of latch
+  poly, each cross-coupling gate crosses the axis in poly to the other
+  side's drain, and en_b runs between the q and qb tracks. outa's wiring fell
+  from 3.46 to 2.41 fF and q's from 4.01 to 2.96 fF. With the input pair at
+  2.86/0.35 (the same gate area), the cross-coupled nfets at 1.4 um and the
+  tail at 4 um, the 10 uV decision takes 2.67 ns at slow. Removing every
+  wiring capacitor from that netlist gives 1.94 ns, so wiring still costs
+  about 0.7 ns.
+- **Sizes that did not work.** A wider input pair (4/0.25) reached 2.38 ns
+  but gave two wrong reads at fast in ``comparator``, where the kick dips inp
+  by 11 mV behind its 1 kohm source. A shorter one (3/0.3) reached 2.58 ns but
+  raised the mismatch sigma to 9.9 mV. A 6 um tail decided wrongly at 10 uV
+  at tt, because outa and outb dip so far together that the set and reset
+  pfets half-flip the latch.
+- **Resolve limit taken from a stale budget.** The resolve row first held the
+  10 uV decision to 2.5 ns, the budget left by the flow's 1.07 ns of setup
+  slack with 1.5 ns assumed. That slack came from a flow run with the old
+  input delay, so the flow was run again with the spins' input delay at
+  10 ns plus 2.8 ns, where its setup slack at ss_n40C_1v60 is +0.29 ns after
+  routing. The row now holds the comparator to the 2.8 ns that the flow is
+  timed with, and both figures change together.
+- **Mismatch search range.** One seed's trip point lay beyond the ±20 mV
+  preset of the offset search, so that run failed. The search now starts at
+  80 mV and spans ±60 mV.
+
+Synapse timing with the drawn comparator
+----------------------------------------
+
+Figures are from ``flow/synapse.sh`` runs outside signoff, with the spins'
+input delay at the value named.
+
+- **Spins later than timed.** With the spins' input delay at 10 + 4.15 ns,
+  the first drawn comparator's 10 uV decision, the routed setup slack was
+  -0.85 ns. The count of agreements is now taken as two halves of four, each
+  decoded one-hot, and their pairs select the code. That gave -0.72 ns at the
+  same delay, and +0.29 ns against +0.22 ns for the old RTL at 10 + 2.8 ns,
+  with 618 cells instead of 669. The synapse testbench finds no difference
+  against the model. A tighter ABC delay target and a list of slow complex
+  cells as don't-use made no difference to the routed slack.

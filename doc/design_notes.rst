@@ -534,5 +534,5 @@ input delay at the value named.
   decoded one-hot, and their pairs select the code. That gave -0.72 ns at the
   same delay, and +0.29 ns against +0.22 ns for the old RTL at 10 + 2.8 ns,
   with 618 cells instead of 669. The synapse testbench finds no difference
-  against the model. A tighter ABC delay target and a list of slow complex
-  cells as don't-use made no difference to the routed slack.
+  against the model. A tighter ABC delay target (3 and 5 ns instead of the
+  20 ns period) gave the same routed slack.

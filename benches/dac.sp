@@ -70,7 +70,7 @@ cspin spin 0 5f  ; synapse input, estimate
 .control
 set num_threads=1
 save vdac vcm_dac vcm_amp xdut.node0 xdut.node1 xdut.node2 xdut.node3 xdut.node4 xdut.node5
-* Steps of at most 0.2 ns give every level within 0.01 LSB of a 0.1 ns run at each corner.
+* Steps of at most 0.2 ns give the INL within 0.01 LSB and the step within 0.001 mV of 0.1 ns steps.
 tran 0.1n 2620n 0 0.2n
 linearize vdac vcm_dac vcm_amp xdut.node0 xdut.node1 xdut.node2 xdut.node3 xdut.node4 xdut.node5
 set sweep = $curplot

@@ -16,60 +16,104 @@ The follower is the block that sets this channel apart. A plain source follower'
 
 ## Status
 
-Every block is a hand-written transistor circuit, and the DAC core is drawn by a script and simulated from its extracted layout in every bench. The real-number model takes its parameters from block runs at each corner and agrees with the transistor chain's trip point within 0.4 LSB. The synapse has its own testbench against the model, a reset test and a run through the stock OpenROAD flow. Every row of the specification and of the project is met at tt, slow and fast, and `signoff run` ends SIGNOFF PASS on both configurations. The datasheet is `doc/datasheet.rst`, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. `signoff/pending`, which CI prints, holds one crossing that signoff cannot keep as a row.
+Every block is a hand-written transistor circuit. The DAC, the noise source, the follower, the amplifier and the comparator are drawn by short klayout.db scripts and simulated from their extracted layouts (capacitance only) in every bench of the channel configuration. The bias and the midscale dividers stay schematics until the top level is drawn. The real-number model takes its parameters from block runs at each corner and agrees with the transistor chain's trip point within 0.3 LSB. The synapse has its own testbench against the model, a reset test and a run through the stock OpenROAD flow. Every row of the specification and of the project is met at tt, slow and fast, and `signoff run` ends SIGNOFF PASS on all six configurations. The datasheet is `doc/datasheet.rst`, and the crossings of the specification's ranges are recorded in `doc/crossings.rst` (run on the schematics before the noise path and the comparator were drawn, and not run again since). `signoff/pending`, which CI prints, holds one crossing that signoff cannot keep as a row.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone (2026-12-21), which runs `signoff run signoff/rudder.toml` and `signoff run signoff/dac.toml`. Worst means the worst of tt, slow and fast. DAC figures are from its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. signoff's own tables call every row of the channel configuration a schematic figure, but the DAC in those benches is the extracted one. The datasheet gives every corner.
+All figures below are from one run of `.ci/run` on a clean clone (2026-12-21) with an empty HOME and PATH limited to the system's directories, which runs `signoff run` on every configuration in `signoff/`. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| channel patterns correct (noise off, 12 LSB from threshold) | 32 of 32 | 32 | every corner | schematic, extracted DAC |
-| channel sequence patterns correct (after reset, both noise_en edges and the first refresh) | 16 of 16 | 16 | every corner | schematic, extracted DAC |
-| vamp's move across a refresh | under 1 LSB | 0.007 LSB | tt | schematic, extracted DAC |
-| power at tt | at most 1.5 mW | 0.294 mW | tt | schematic, extracted DAC |
-| buffer gain error, 100 kHz to 10 MHz | at most 1.0 dB | 0.48 dB | fast | schematic |
-| buffer phase margin | at least 45 deg | 64.2 deg | slow | schematic |
-| amplifier peak gain | 33 to 35 dB | 33.96 to 34.25 dB | fast, slow | schematic |
-| amplifier bandwidth | at least 1.5 MHz | 3.19 MHz | slow | schematic |
-| amplifier phase margin, settle low and high | at least 45 deg | 59.4 deg | slow | schematic |
-| amplifier gain margin, settle low and high | at least 10 dB | 16.6 dB | tt | schematic |
-| THD at 300 mVpp and 500 kHz | at most -40 dB (stretch -50) | -83.0 dB | tt | schematic |
-| output swing in the THD bench | at least 300 mVpp | 303 mVpp | every corner | schematic |
-| output noise, 10 kHz to 100 MHz (.noise estimate) | 10 to 40 mV rms | 32.5 to 33.3 mV | slow, tt | schematic |
-| settle release, back within 1 LSB | at most 640 ns (the cmp_en hold) | 180 ns | slow | schematic |
-| settle release at fast and 1.62 V (a crossing) | at most 640 ns | 307 ns | fast, 1.62 V | schematic |
-| trip point after a refresh | code 62 to 66 | 63.06 to 64.94 | slow, fast | schematic, extracted DAC |
-| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.07 codes | tt | schematic, extracted DAC |
-| model threshold against the chain's trip point | at most 1.0 LSB | 0.40 LSB | fast | model and schematic |
-| decorrelation rate K | at least 6e6 1/s at slow (stretch 1.5e7) | 1.53e7 1/s | slow | model |
-| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.32 LSB | fast | extracted |
-| DAC step | 6.33 to 7.73 mV | 6.39 mV | fast | extracted |
-| DAC drift between refreshes at code 64 | under 1 LSB | 0.10 LSB | tt | extracted |
-| DAC DRC (KLayout and Magic) and LVS (netgen) | clean, match | clean, match | | layout |
-| bias current 10 us after a supply ramp, eight trims | 0.95 to 1.05 | 1.00 | every corner | schematic |
-| comparator check, both clock phases and en low | 0 errors of 36 | 0 | every corner | schematic |
+| channel patterns correct (noise off, 12 LSB from threshold) | 32 of 32 | 32 | every corner | five blocks extracted |
+| channel sequence patterns correct (after reset, both noise_en edges and the first refresh) | 16 of 16 | 16 | every corner | five blocks extracted |
+| vamp's move across a refresh | under 1 LSB | 0.021 LSB | tt | five blocks extracted |
+| power at tt | at most 1.5 mW | 0.295 mW | tt | five blocks extracted |
+| buffer gain error, 100 kHz to 10 MHz | at most 1.0 dB | 0.39 dB | fast | five blocks extracted |
+| buffer gain error, follower alone drawn | at most 1.0 dB | 0.40 dB | fast | follower extracted |
+| buffer phase margin | at least 45 deg | 72.8 deg | slow | five blocks extracted |
+| amplifier peak gain | 33 to 35 dB | 34.06 to 34.17 dB | fast, slow | five blocks extracted |
+| amplifier bandwidth | at least 1.5 MHz | 3.98 MHz | slow | five blocks extracted |
+| amplifier bandwidth, amplifier alone drawn | at least 1.5 MHz | 3.98 MHz | slow | amplifier extracted |
+| amplifier phase margin, settle low and high | at least 45 deg | 62.2 deg | slow | five blocks extracted |
+| amplifier gain margin, settle low and high | at least 10 dB | 13.3 dB | tt | five blocks extracted |
+| THD at 300 mVpp and 500 kHz | at most -40 dB (stretch -50) | -79.1 dB | fast | five blocks extracted |
+| output swing in the THD bench | at least 300 mVpp | 303 mVpp | every corner | five blocks extracted |
+| output noise, 10 kHz to 100 MHz (.noise estimate) | 10 to 40 mV rms | 27.3 to 31.5 mV | slow, fast | five blocks extracted |
+| settle release, back within 1 LSB | at most 640 ns (the cmp_en hold) | 454 ns | slow | five blocks extracted |
+| settle release at fast and 1.62 V (a crossing) | at most 640 ns | 387 ns | fast, 1.62 V | five blocks extracted |
+| trip point after a refresh | code 62 to 66 | 62.94 to 64.69 | slow, fast | five blocks extracted |
+| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.11 codes | tt | five blocks extracted |
+| model threshold against the chain's trip point | at most 1.0 LSB | 0.26 LSB | slow | model and five blocks extracted |
+| decorrelation rate K | at least 6e6 1/s at slow (stretch 1.5e7) | 1.55e7 1/s | slow | model, from five blocks extracted |
+| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.44 LSB | fast | five blocks extracted |
+| DAC step | 6.33 to 7.73 mV | 6.36 mV | fast | five blocks extracted |
+| DAC drift between refreshes at code 64 | under 1 LSB | 0.54 LSB | fast | five blocks extracted |
+| noise_out's pole, with the follower's input | at least 2.9 MHz | 3.45 MHz | slow | source and follower extracted |
+| comparator offset without mismatch | within 1 mV | 0.31 mV | fast | comparator extracted |
+| comparator resolve time at 10 uV overdrive | at most 2.8 ns, the synapse's timed budget | 2.67 ns | slow | comparator extracted |
+| comparator wiring on inp beyond the gates | at most 3 fF | 1.47 fF | | comparator extracted |
+| comparator check, both clock phases and en low | 0 errors of 36 | 0 | every corner | five blocks extracted |
+| bias current 10 us after a supply ramp, eight trims | 0.95 to 1.05 | 1.00 | every corner | schematic bias |
+| DRC (KLayout and Magic) and LVS (netgen) of the five drawn blocks | clean, match | clean, match | | layout |
 | synapse testbench against the model | 0 errors, at least 1000 codes | 0 errors, 45722 codes | | RTL |
 | unknown output bits after reset (Icarus) | 0 | 0 | | RTL |
-| setup and hold slack after routing, 5 % derate | at least 0 ns | 1.07 ns setup, 0.10 ns hold | slow, fast | routed netlist |
+| setup and hold slack after routing, 5 % derate | at least 0 ns | 0.29 ns setup, 0.13 ns hold | slow, fast | routed netlist |
 | route violations | 0 | 0 | | routed netlist |
 
-The model's trip code is 63.69, 62.78 and 64.54 at tt, slow and fast, against 64.06, 63.06 and 64.94 for the whole chain. K is 2.07e7, 1.53e7 and 2.73e7 per second, each with a statistical uncertainty near 2e5 per second from the record's length, so the stretch figure of 1.5e7 is met at slow by 2 %. The sigmoid spans about 10 codes from 16 % to 84 % of spins at 1. All four planted faults are caught:
+The comparator's mismatch spread over 20 seeds is 5.65 mV sigma against a stretch figure of 6.4 mV, and its 10 uV decision takes 1.57 ns at tt and 1.15 ns at fast. The model's trip code is 63.81, 62.67 and 64.47 at tt, slow and fast, against 64.06, 62.94 and 64.69 for the whole chain. K is 2.14e7, 1.55e7 and 2.97e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.5 %. The sigmoid spans 8.3 to 9.6 codes from 16 % to 84 % of spins at 1.
+
+### Before and after drawing
+
+The schematic figures are from the last CI run before the noise path and the comparator were drawn, with only the DAC extracted and wire estimates on every other block. The drawn figures are from the run above, with all five blocks extracted. Both are tt / slow / fast.
+
+| figure | schematic | drawn |
+|---|---|---|
+| buffer gain error (dB) | 0.30 / 0.20 / 0.48 | 0.32 / 0.27 / 0.39 |
+| buffer phase margin (deg) | 67.6 / 64.2 / 77.0 | 75.8 / 72.8 / 82.1 |
+| amplifier bandwidth (MHz) | 4.32 / 3.19 / 6.00 | 5.57 / 3.98 / 8.02 |
+| amplifier phase margin, worst of settle low and high (deg) | 70.2 / 59.4 / 69.3 | 67.4 / 62.2 / 65.6 |
+| amplifier gain margin, worst (dB) | 16.6 / 17.5 / 17.1 | 13.3 / 18.9 / 14.3 |
+| THD (dB) | -83.0 / -83.0 / -96.3 | -79.8 / -80.5 / -79.1 |
+| output noise (mV rms) | 33.3 / 32.5 / 32.9 | 29.8 / 27.3 / 31.5 |
+| trip code | 64.06 / 63.06 / 64.94 | 64.06 / 62.94 / 64.69 |
+| trip code spread, 20 seeds at tt (codes) | 1.07 | 1.11 |
+| power at tt (mW) | 0.294 | 0.295 |
+| DAC step (mV) | 6.45 / 6.50 / 6.39 | 6.43 / 6.48 / 6.36 |
+| K (1/s) | 2.07e7 / 1.53e7 / 2.73e7 | 2.14e7 / 1.55e7 / 2.97e7 |
+
+The drawn figures include three design changes made after layout, each recorded in `doc/design_notes.rst`: the noise sink at 1:36 instead of 1:60 (noise_out carried 17.7 fF extracted, and its pole fell to 2.26 MHz at slow), the first Miller capacitor at 190 fF instead of 215 fF (K at slow had fallen to 1.42e7), and the comparator re-placed for a faster decision (its 10 uV decision took 4.15 ns at slow). The amplifier's tail went from 20 to 25 uA once its netlist was written per finger, as drawn. The noise source's replica is 24 copies of the stack instead of 100, which keeps the extracted channel fast enough to simulate, so the residual noise with noise_en low is 10.4 to 12.1 mV rms instead of about 8 mV.
+
+### Faults
 
 | planted slip | caught by | figure with the slip |
 |---|---|---|
-| the follower's input devices with their bulk on vdda | buffer_gain | 2.07 dB at fast |
-| the first Miller capacitor drawn 102 um wide instead of 10.2 um | decorrelation | 3.1e6 1/s at slow |
+| the follower's input pair drawn with its well on vdda, and its bulk on vdda in the netlist | buffer_gain | 1.93 dB at fast |
+| the first Miller capacitor drawn 96 um wide instead of 9.6 um, in the layout and the netlist | decorrelation | 3.1e6 1/s at slow |
+| the comparator's dinp bar drawn on to the cell's edge, dinn's not | comparator_offset | 4.11 mV at fast |
 | one DAC unit without its top-plate via | LVS of the DAC | 15 MIM devices in the layout, 14 in the schematic |
 | the code register giving the shift freeze priority over a refresh | synapse_bench | 120 errors |
 
-The whole CI run took 27.9 minutes on 8 cores. With every core busy there, one run at one corner took 3.3 minutes for `model`, 5.7 minutes for `channel`, 7.4 minutes for `channel_sequence` and 1.6 minutes for `threshold`, and the synapse's flow took 7.4 minutes on two threads. The faults took 2.9 minutes after the rows, most of it the model at slow with the Miller slip.
+### CI time
 
-## DAC layout
+The configurations run side by side. The whole CI run took 30.6 minutes on 8 cores, and the sum of the configurations' run times was 214.2 CPU-minutes, of which the channel configuration took 190 (its rows 26.6 minutes of wall time and its faults 3.7). That run had the DAC bench at 0.1 ns steps. The DAC bench now runs at 0.2 ns steps (the INL within 0.01 LSB and the step within 0.001 mV at every corner), which takes out about 20 CPU-minutes; the final figures are in the closing CI run named below. With every core busy, one run at one corner took about 11 minutes for `channel_sequence`, 10.5 for `channel`, 4.3 for `model`, 2.2 for each of the 23 `threshold` runs and 0.6 for each of the 63 `dac` runs. An extracted `channel_sequence` at slow took 8.9 minutes alone.
 
-The DAC core is drawn by `layout/dac.py` as an array of 5 by 10 MIM units (12 um, about 300 fF) on a 14.4 um pitch. The 20 active units sit inside a ring of grounded dummies, with four more dummies inside the ring. Row k holds bit k beside the two units of the series capacitor above node k, and each ladder node is joined by short jumpers between neighbouring units, so every inner node carries nearly the same wiring (10.9 to 11.8 fF). Every unit's top plate is covered by its own metal 4, so the top-plate wiring is the same for each. A slice beside each row holds that bit's inverter, driver and reset switch. The reset switches sit in a p-well over deep n-well tied to vrefn, inside an n-well ring on vdd, and the drivers' nfets keep their bulk on vss. The cell is 12,732 um², and every port and the inner nodes node0 to node5 are labelled on metal in the top cell.
+## Layouts
+
+Each drawn block is a short klayout.db script in `layout/` that writes `build/layout/BLOCK.gds`. Its device sizes stand in one table at its top, beside the netlist's, and `layout/primitives.py` holds the contacts, vias, transistor fingers, MIM capacitors and poly resistors that every script uses. Each block has its own configuration of kind analog (`signoff/BLOCK.toml`), which runs DRC in KLayout and Magic, LVS in netgen, capacitance extraction and one row on the block alone.
+
+| block | area (um²) | what the layout holds |
+|---|---|---|
+| dac | 12,732 | 5 by 10 MIM units of 12 um inside a dummy ring, jumpers between neighbours so every inner node carries nearly the same wiring, and a slice of inverter, driver and reset switch per bit |
+| noise_source | 4,618 | each diode in its own n-well inside an n-well ring, the sink as one row of identical fingers in a substrate ring, the replica apart, and noise_out within a few micrometres (1.8 fF of routing) with its pin facing the follower |
+| fvf_buffer | 1,089 | M1 and M1c in one n-well tied to out beside the in pin, M2 in 30 fingers at out, Cx and Rz at node x, and x and gate as separate pins that the level above joins |
+| noise_amp | 49,943 | the input pair as a common-centroid quad with dummies, Rf and Rin as 17 identical res_high_po segments interleaved, Cin as 64 MIM units with the bottom plate on in, the settle switches with their dummies abutting, and drive and out as separate pins |
+| comparator | 271 | the input pair as a cross-quad with dummy gates, the stage mirrored about its axis with the clock along it, the set and reset inputs right above the stage, and q and qb labelled |
 
 ![DAC layout](doc/dac_layout.png)
+![Noise source layout](doc/noise_source_layout.png)
+![Follower layout](doc/fvf_buffer_layout.png)
+![Amplifier layout](doc/noise_amp_layout.png)
+![Comparator layout](doc/comparator_layout.png)
 
 ## Using the channel
 
@@ -77,7 +121,7 @@ Ports, operating conditions, the configuration word, the sequencing and the use 
 
 ## Tools
 
-The project needs the `signoff` command installed on the machine. It is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy, pytest, matplotlib (the datasheet's plots) and KLayout's Python module (the layout script), Magic and netgen (signoff's DRC, LVS and extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the synapse's flow), and the SKY130 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command installed on the machine. It is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy, pytest, matplotlib (the datasheet's plots) and KLayout's Python module (the layout scripts); set-up puts pytest and matplotlib into a virtual environment under `build/` that also sees the system's KLayout module and NumPy, because the distribution's python3 refuses packages outside one, Magic and netgen (signoff's DRC, LVS and extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the synapse's flow), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Running
 
@@ -92,8 +136,9 @@ make test       # set-up, then the unit tests and signoff run on every configura
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the DAC into `build/layout/dac.gds` |
-| `make layout-png` | draws `doc/dac_layout.png` from that GDS |
+| `make layout` | draws every block into `build/layout/BLOCK.gds` |
+| `make layout-png` | draws `doc/BLOCK_layout.png` from those GDS |
+| `make noise-shares` | runs the noise bench's per-device shares on the schematics at every corner, since extraction renumbers devices |
 | `make crossings` | runs each block's short bench at the crossings and writes `doc/crossings.rst` |
 | `make threshold-halfstep` | runs the threshold bench at tt with the evaluation step at 0.05 ns and at 0.025 ns |
 | `make datasheet` | runs `model`, `amp` and `dac` at every corner and draws the datasheet's plots into `doc/` |
@@ -103,11 +148,11 @@ make test       # set-up, then the unit tests and signoff run on every configura
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit per leaf block, and `channel.spice`, which joins them |
-| layout | the DAC's klayout.db script and the script that draws its picture |
+| layout | one klayout.db script per drawn block, the primitives they share, and the script that draws their pictures |
 | rtl | the synapse in SystemVerilog |
 | model | the real-number SystemVerilog model of the channel and of the synapse, its block decks, its command bench and the decorrelation fit |
 | flow | the synapse's OpenROAD configuration, constraints and flow script |
 | benches | ngspice testbenches, the channel testbenches' logic sides, the synapse's testbench and reset test, the INL, loop-margin and threshold scripts that run after their decks, and the crossings runner |
 | tests | unit tests of those scripts and of the fit, and the planted faults in `tests/faults` |
-| signoff | the channel and DAC configurations, the specification's locked limits and the pending list |
+| signoff | the channel configuration, one configuration per drawn block, the specification's locked limits and the pending list |
 | doc | the datasheet with its plots and their generator, the design review table, the design notes and the crossings |

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import sys
 
-from primitives import (DIFF, L_MIN, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD, TAP, VIA1,
-                        contact_column, fet, gate_contact, li_tail, new_cell, tap_stripe)
+from primitives import (L_MIN, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD, TAP, VIA1,
+                        fet, gate_contact, li_tail, new_cell, strip, tap_stripe)
 
 # SIZES
 # These must agree with circuits/comparator.spice. The input pair is drawn as a cross-quad, two fingers of
@@ -91,21 +91,6 @@ def wire(c, layer, x1, y1, x2, y2, width=0.16):
         c.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
     else:
         c.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-
-
-def strip(c, x, yb, w, implant, length, fingers):
-    """Fingers on one diffusion from x, each gate left without contact. Returns contact and gate x."""
-    pitch = SD + length
-    right = x + fingers * pitch + SD
-    c.box(DIFF, x, yb, right, yb + w)
-    c.box(implant, x - 0.125, yb - 0.125, right + 0.125, yb + w + 0.125)
-    columns = [x + 0.06 + index * pitch for index in range(fingers + 1)]
-    for column in columns:
-        contact_column(c, column, yb, yb + w)
-    gates = [x + SD + index * pitch + length / 2 for index in range(fingers)]
-    for gate in gates:
-        c.box(POLY, gate - length / 2, yb - 0.13, gate + length / 2, yb + w + 0.13)
-    return [column + 0.085 for column in columns], gates
 
 
 def finger(c, gate, yb, w, implant, length=L_MIN):

@@ -81,10 +81,9 @@ def gate_contact(c, x, y):
     c.mcon(x, y)
 
 
-def fet(c, x, yb, w, implant, gate_y, mirror=False, length=L_MIN, fingers=1):
-    """Fingers side by side on one diffusion, each w wide, gates strapped by poly at gate_y below or
-    above the diffusion. Returns the x of every source or drain contact column, left to right, and of
-    every gate. With one finger it returns (source, drain, gate), swapped by mirror."""
+def strip(c, x, yb, w, implant, length, fingers):
+    """Fingers side by side on one diffusion from x, each w wide, their gates left without contacts.
+    Returns the x of every source or drain contact column, left to right, and of every gate."""
     pitch = SD + length
     right_edge = x + fingers * pitch + SD
     c.box(DIFF, x, yb, right_edge, yb + w)
@@ -95,6 +94,15 @@ def fet(c, x, yb, w, implant, gate_y, mirror=False, length=L_MIN, fingers=1):
     gates = [x + SD + index * pitch + length / 2 for index in range(fingers)]
     for gate in gates:
         c.box(POLY, gate - length / 2, yb - 0.13, gate + length / 2, yb + w + 0.13)
+    return [column + 0.085 for column in columns], gates
+
+
+def fet(c, x, yb, w, implant, gate_y, mirror=False, length=L_MIN, fingers=1):
+    """Fingers side by side on one diffusion, each w wide, gates strapped by poly at gate_y below or
+    above the diffusion. Returns the x of every source or drain contact column, left to right, and of
+    every gate. With one finger it returns (source, drain, gate), swapped by mirror."""
+    contacts, gates = strip(c, x, yb, w, implant, length, fingers)
+    for gate in gates:
         if gate_y < yb:
             c.box(POLY, gate - length / 2, gate_y, gate + length / 2, yb)
         else:
@@ -106,7 +114,6 @@ def fet(c, x, yb, w, implant, gate_y, mirror=False, length=L_MIN, fingers=1):
         c.box(POLY, gates[0] - 0.165, gate_y - 0.165, gates[-1] + 0.165, gate_y + 0.165)
         c.box(LI, gates[0] - 0.165, gate_y - 0.165, gates[-1] + 0.165, gate_y + 0.165)
         c.box(M1, gates[0] - 0.18, gate_y - 0.18, gates[-1] + 0.18, gate_y + 0.18)
-    contacts = [column + 0.085 for column in columns]
     if fingers == 1:
         source, drain = contacts
         return (drain, source, gates[0]) if mirror else (source, drain, gates[0])

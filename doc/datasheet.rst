@@ -12,13 +12,13 @@ with a probability that follows a sigmoid of the code.
 .. image:: sigmoid.png
    :alt: P(spin = 1) against code at tt, slow and fast, from the channel model
 
-The noise at the comparator is Gaussian with an rms of about 33 mV, and one
-code moves vdac by about 6.5 mV, so
+The noise at the comparator is Gaussian with an rms of 27 to 31 mV, and one
+code moves vdac by about 6.4 mV, so
 
-    P(spin = 1) = Phi((code - c0) / s),  s = sigma_noise / LSB = 5 codes,
+    P(spin = 1) = Phi((code - c0) / s),  s = sigma_noise / LSB = 4.2 to 4.8 codes,
 
 where c0 is the trip code (about 64) and Phi the normal distribution. The span
-from 16 % to 84 % of spins at 1 is about 10 codes at every corner.
+from 16 % to 84 % of spins at 1 is 8.3 to 9.6 codes.
 
 The buffer is the block that sets this channel apart. A plain source
 follower's output impedance climbs with frequency and its current moves with
@@ -29,7 +29,10 @@ its full band.
 
 Figures below name their source: the real-number model (``model/``), the
 schematic (hand-written SPICE with estimated wire loads), or the extracted
-layout (the DAC core, capacitance only). Noise figures are estimates from
+layout (capacitance only). The DAC, noise source, follower, amplifier and
+comparator are drawn, and every channel figure below simulates all five from
+their extracted layouts, with the bias and midscale as schematics and wire
+estimates on the routes between blocks. Noise figures are estimates from
 ngspice ``.noise`` runs of the transistor chain, because ngspice's devices are
 silent in transient and it has no periodic noise analysis.
 
@@ -48,16 +51,20 @@ Blocks
        part of the resistor string.
    * - noise_source
      - Two diode-connected pfets in series from vdda, each in its own well,
-       at 23 to 50 nA (33 nA at tt) from a long-channel nfet sink. noise_en
-       low ties the output to a replica stack.
+       at 37 to 86 nA (55 nA at tt) from a long-channel nfet sink at 1:36 of
+       ibias_noise. noise_en low ties the output to a replica stack of 24
+       copies. Drawn by ``layout/noise_source.py``.
    * - fvf_buffer
      - pfet flipped voltage follower, input device with its bulk on its
-       source, about 50 uA.
+       source, about 50 uA. Drawn by ``layout/fvf_buffer.py``, with node x and
+       M2's gate as separate pins that the level above joins.
    * - noise_amp
-     - Three-stage nested-Miller amplifier, inverting, gain Rf/Rin of about 50
-       in res_high_po, AC-coupled through a 64 pF MIM capacitor. While settle
-       is high, switched resistors shunt Rf and Rin in the same 50:1 ratio, so
-       Cin charges in microseconds with the loop unchanged. About 65 uA.
+     - Three-stage nested-Miller amplifier, inverting, gain Rf/Rin of 52 from
+       17 identical res_high_po segments, AC-coupled through 64 MIM units of
+       1 pF. While settle is high, switched resistors shunt Rf and Rin in about
+       the same ratio, so Cin charges in microseconds with the loop unchanged.
+       About 75 uA. Drawn by ``layout/noise_amp.py``, with the output stage's
+       node and the output as separate pins that the level above joins.
    * - dac
      - C-2C ladder of 300 fF MIM units in a dummy ring, drivers supplied from
        vrefp and vrefn that take the complement of each bit, and reset switches
@@ -69,7 +76,8 @@ Blocks
    * - comparator
      - StrongARM latch with nfet inputs (inp = vdac, inn = vamp), a NAND
        set-reset latch driven from its precharged outputs, and output
-       inverters. It clocks always, and en gates only the latch.
+       inverters. It clocks always, and en gates only the latch. Drawn by
+       ``layout/comparator.py``.
    * - synapse
      - SystemVerilog, one clock. Configuration chain, multiply-accumulate into
        the code, and the sequencing of the analog blocks.
@@ -235,8 +243,12 @@ Times are at 50 MHz. Edges are rising clock edges after rst_n rises.
    * - noise_en
      - follows noise_en_in three edges later, while settle is high
    * - spins
-     - may change up to 11.5 ns after a rising edge (the neighbours' falling
-       edge plus their comparator's resolve time at slow)
+     - may change up to 12.8 ns after a rising edge: the neighbours' falling
+       edge plus their comparator's resolve time at slow with 10 uV of
+       overdrive (2.67 ns on the extracted comparator, timed as 2.8 ns). A
+       decision closer to its trip point arrives later. With 27 mV rms of noise
+       at slow, at most about 3 in 10,000 evaluations at the sigmoid's centre
+       decide with less than 10 uV, and fewer away from it.
 
 Use rules
 ---------
@@ -258,7 +270,7 @@ Use rules
 - cmp_en must change while clk is high, when the comparator precharges. The
   synapse's registered cmp_en does so.
 - The trip code lies within about one code of 64 at every corner, with a
-  spread of 1.07 codes (one sigma, 20 mismatch seeds at tt) from the
+  spread of 1.11 codes (one sigma, 20 mismatch seeds at tt) from the
   comparator's offset. Each channel's offset can be calibrated through its
   synapse's bias word, one code a step, by finding the bias at which half the
   spins are 1 with the couplings at 0.
@@ -278,23 +290,24 @@ Sigmoid
      - slow
      - fast
    * - trip code, model (block runs)
-     - 63.69
-     - 62.78
-     - 64.54
+     - 63.81
+     - 62.67
+     - 64.47
    * - trip code, whole chain on transistors
      - 64.06
-     - 63.06
-     - 64.94
+     - 62.94
+     - 64.69
    * - width, 16 % to 84 % of spins at 1 (codes)
-     - 10.1
-     - 9.9
-     - 10.1
+     - 9.1
+     - 8.3
+     - 9.6
 
 The model's trip code follows from block runs at the corner: the DAC's level
 for every code after a refresh with its comparator clocking, the amplifier's
 quiescent output, and the comparator's trip point with the DAC on one input
 and the amplifier's output impedance on the other. The whole chain's trip code
-is swept in the same run, and the two agree within 0.4 LSB.
+is swept in the same run, and the two agree within 0.3 LSB. Both use the
+five drawn blocks from their extracted layouts.
 
 Noise
 ~~~~~
@@ -302,11 +315,14 @@ Noise
 .. image:: noise_spectrum.png
    :alt: Output noise density of the chain at tt, slow and fast, .noise estimate
 
-The output noise is 33.3, 32.5 and 32.9 mV rms from 10 kHz to 100 MHz at tt,
-slow and fast (.noise estimate). Its band runs from 75 to 112 kHz, set by the
-AC coupling, to 3.4, 2.4 and 4.5 MHz at -3 dB (``model`` runs). With noise_en
-low the output noise is still 7.7, 7.3 and 8.1 mV rms (``noise``), because the
-replica stack keeps about a quarter of it.
+The output noise is 29.8, 27.3 and 31.5 mV rms from 10 kHz to 100 MHz at tt,
+slow and fast (.noise estimate, five blocks extracted). Its band runs from 71,
+56 and 89 kHz, set by the AC coupling, to 3.5, 2.5 and 5.3 MHz at -3 dB
+(``model`` runs). With noise_en low the output noise is still 11.3, 10.4 and
+12.1 mV rms (``noise``), from the amplifier's own noise and from the replica
+stack, which at 24 copies lowers the source's density about fivefold. The
+shares of the source's diodes and sink, the bias and the rest are printed by
+``make noise-shares`` on the schematics.
 
 Decorrelation
 ~~~~~~~~~~~~~
@@ -329,26 +345,25 @@ blocks of the record, divided by the square root of ten.
      - slow
      - fast
    * - K (1/s)
-     - 2.07e7
-     - 1.53e7
-     - 2.73e7
+     - 2.14e7
+     - 1.55e7
+     - 2.97e7
    * - statistical uncertainty of K, one sigma (1/s)
-     - 2.1e5
+     - 2.3e5
      - 1.8e5
-     - 1.5e5
+     - 1.8e5
    * - A
      - 0.503
-     - 0.505
+     - 0.503
      - 0.501
 
-At slow, K is 1.53e7 against the stretch figure of 1.5e7, a margin of 2 %, or
-about 1.7 sigma of the record. K at slow is set by the upper edge of the noise
-band, 2.4 MHz, which lies below the amplifier's own 3.2 MHz. The diode stack
-runs at 23 nA at slow, where its small-signal resistance (4.3 Mohm) and the
-capacitance of noise_out put a pole at 3.4 MHz (an AC run of the chain with a
-current driven into noise_out), and that pole and the amplifier's band
-together set the edge. More sink current or less capacitance on noise_out
-would raise K. The measured y dips about 0.01 under its plateau between 150
+At slow, K is 1.55e7 against the stretch figure of 1.5e7, a margin of 3.5 %,
+or about 3 sigma of the record. K at slow is set by the upper edge of the
+noise band, 2.5 MHz. The diode stack runs at 37 nA at slow, where its
+small-signal resistance (2.5 Mohm) and the 18.4 fF of noise_out, the
+follower's input included, put a pole at 3.45 MHz (``source_pole``, extracted),
+and that pole and the amplifier's own 3.98 MHz together set the edge. More
+sink current or less capacitance on noise_out would raise K. The measured y dips about 0.01 under its plateau between 150
 and 400 ns, which the single exponential leaves out. The AC coupling's low
 corner makes the noise slightly anticorrelated at those lags.
 
@@ -358,10 +373,12 @@ DAC
 .. image:: dac_inl.png
    :alt: End-point INL of the extracted DAC at tt, slow and fast
 
-The step is 6.45, 6.50 and 6.39 mV at tt, slow and fast on the extracted
-layout. The end-point INL without mismatch is 0.13, 0.15 and 0.31 LSB, and
-with 20 mismatch seeds at each corner it stays under 0.33 LSB. Between
-refreshes vdac drifts 0.10 LSB at code 64.
+The step is 6.43, 6.48 and 6.36 mV at tt, slow and fast on the extracted
+layout, loaded by the extracted comparator. The end-point INL without mismatch
+is 0.22, 0.20 and 0.43 LSB, and with 20 mismatch seeds at each corner it stays
+under INL_SEEDS LSB. Between refreshes vdac drifts 0.14, 0.12 and 0.54 LSB at
+code 64, most at fast, where the ladder's leakage at 70 C adds to the drawn
+comparator's gate charge.
 
 .. image:: dac_layout.png
    :alt: DAC layout
@@ -377,18 +394,68 @@ Amplifier
 .. image:: amp_response.png
    :alt: Closed-loop gain of the noise amplifier at tt, slow and fast
 
-The closed-loop gain from the buffer input peaks at 34.15, 34.25 and
-33.96 dB at tt, slow and fast, with an upper -3 dB point of 4.32, 3.19 and
-6.00 MHz.
+The closed-loop gain from the buffer input peaks at 34.12, 34.17 and
+34.06 dB at tt, slow and fast, with an upper -3 dB point of 5.57, 3.98 and
+8.02 MHz, on the extracted amplifier and follower.
+
+Layouts
+~~~~~~~
+
+Every drawn block is DRC-clean in Magic and KLayout, matches its schematic in
+netgen, and has its own configuration of kind analog with one row on the
+block alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Block
+     - Area (um2)
+     - Row on the block alone, worst corner
+   * - dac
+     - 12,732
+     - INL with 20 seeds at tt DAC_CONFIG_INL LSB (at most 1.0)
+   * - noise_source
+     - 4,618
+     - noise_out's pole with the follower's input 3.45 MHz at slow (at least
+       2.9)
+   * - fvf_buffer
+     - 1,089
+     - loaded gain error 0.40 dB at fast (at most 1.0)
+   * - noise_amp
+     - 49,943
+     - bandwidth 3.98 MHz at slow (at least 1.5)
+   * - comparator
+     - 271
+     - offset 0.31 mV at fast (within 1), 10 uV decision 2.67 ns at slow (at
+       most 2.8), 1.47 fF of wiring on inp (at most 3)
+
+.. image:: noise_source_layout.png
+   :alt: Noise source layout
+
+.. image:: fvf_buffer_layout.png
+   :alt: Follower layout
+
+.. image:: noise_amp_layout.png
+   :alt: Amplifier layout
+
+.. image:: comparator_layout.png
+   :alt: Comparator layout
+
+The comparator's trip point has a spread of 5.65 mV (one sigma, 20 seeds at
+tt). Its decision takes 1.79, 2.04, 2.35 and 2.67 ns at slow with 10 mV,
+1 mV, 100 uV and 10 uV of overdrive, and 1.57 and 1.15 ns with 10 uV at tt and
+fast.
 
 Results
 -------
 
-Every row of the specification and of the project, from one run of ``.ci/run``
-on a clean clone on 2026-12-21, which runs ``signoff run`` on
-``signoff/rudder.toml`` and ``signoff/dac.toml``. Both ended SIGNOFF PASS.
-Schematic rows include the DAC from its extracted layout wherever the bench
-holds it. A dash marks a corner at which the row is not judged.
+Every row of the channel configuration, from one run of ``.ci/run`` on a clean
+clone on 2026-12-21, which runs ``signoff run`` on every configuration in
+``signoff/``. All six ended SIGNOFF PASS. In every transistor row the DAC,
+noise source, follower, amplifier and comparator are simulated from their
+extracted layouts, and the bias and midscale from their schematics. A dash
+marks a corner at which the row is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -589,8 +656,10 @@ with ff_n40C_1v95 Liberty, because these cells are slower cold than hot at
 Verification
 ------------
 
-Four slips are planted by patches that signoff applies to a copy of the
-project, and each is caught:
+Five slips are planted by patches that signoff applies to a copy of the
+project, and each is caught. The two circuit slips are planted in the layout
+script and the netlist together, because the rows simulate the extracted
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -599,12 +668,17 @@ project, and each is caught:
    * - Slip
      - Caught by
      - Figure with the slip
-   * - the follower's input devices with their bulk on vdda
+   * - the follower's input pair drawn with its well on vdda, and its bulk on
+       vdda in the netlist
      - buffer_gain
-     - 2.07 dB at fast (0.48 dB without)
-   * - the first Miller capacitor drawn 102 um wide instead of 10.2 um
+     - 1.93 dB at fast (0.39 dB without)
+   * - the first Miller capacitor drawn 96 um wide instead of 9.6 um
      - decorrelation
-     - K = 3.1e6 1/s at slow (1.53e7 without)
+     - K = 3.1e6 1/s at slow (1.55e7 without)
+   * - the comparator's dinp bar drawn on to the cell's edge while dinn's keeps
+       its length
+     - comparator_offset
+     - 4.11 mV at fast (0.31 mV without)
    * - one DAC unit without its top-plate via
      - LVS of the DAC
      - 15 MIM devices in the layout against 14 in the schematic
@@ -616,7 +690,9 @@ The crossing of slow transistors with low passives cannot be set as a row,
 because a row's conditions cannot move the resistor and MIM corners. It is
 kept by ``make crossings`` (release recovery 386 ns, within the 640 ns hold)
 and listed in ``signoff/pending``. Every other crossing of the specification's
-ranges is recorded in ``doc/crossings.rst``.
+ranges is recorded in ``doc/crossings.rst``, from runs on the schematics before
+the noise path and the comparator were drawn. The crossings have not been run
+again on the drawn blocks.
 
 The plots on this page are drawn by ``make datasheet`` (``doc/plots.py``) from
 runs of ``model``, ``amp`` and ``dac`` (without mismatch) at the three corners

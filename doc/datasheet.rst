@@ -376,7 +376,7 @@ DAC
 The step is 6.43, 6.48 and 6.36 mV at tt, slow and fast on the extracted
 layout, loaded by the extracted comparator. The end-point INL without mismatch
 is 0.22, 0.20 and 0.43 LSB, and with 20 mismatch seeds at each corner it stays
-under INL_SEEDS LSB. Between refreshes vdac drifts 0.14, 0.12 and 0.54 LSB at
+under 0.45 LSB. Between refreshes vdac drifts 0.14, 0.12 and 0.54 LSB at
 code 64, most at fast, where the ladder's leakage at 70 C adds to the drawn
 comparator's gate charge.
 
@@ -414,7 +414,7 @@ block alone.
      - Row on the block alone, worst corner
    * - dac
      - 12,732
-     - INL with 20 seeds at tt DAC_CONFIG_INL LSB (at most 1.0)
+     - INL with 20 seeds at tt 0.21 LSB (at most 1.0)
    * - noise_source
      - 4,618
      - noise_out's pole with the follower's input 3.45 MHz at slow (at least
@@ -472,97 +472,97 @@ marks a corner at which the row is not judged.
      - 32
      - 32
      - 32
-     - schematic, extracted DAC
+     - five blocks extracted
    * - channel sequence patterns correct
      - 16 of 16
      - 16
      - 16
      - 16
-     - schematic, extracted DAC
+     - five blocks extracted
    * - vamp's move across a refresh (LSB)
      - under 1
-     - 0.007
-     - 0.003
-     - 0.007
-     - schematic, extracted DAC
+     - 0.021
+     - 0.012
+     - 0.017
+     - five blocks extracted
    * - power (mW)
      - at most 1.5
-     - 0.294
+     - 0.295
      - \-
      - \-
-     - schematic, extracted DAC
+     - five blocks extracted
    * - buffer gain error (dB)
      - at most 1.0
-     - 0.30
-     - 0.20
-     - 0.48
-     - schematic
+     - 0.32
+     - 0.27
+     - 0.39
+     - five blocks extracted
    * - buffer phase margin (deg)
      - at least 45
-     - 67.6
-     - 64.2
-     - 77.0
-     - schematic
+     - 75.8
+     - 72.8
+     - 82.1
+     - five blocks extracted
    * - amplifier gain (dB)
      - 33 to 35
-     - 34.15
-     - 34.25
-     - 33.96
-     - schematic
+     - 34.12
+     - 34.17
+     - 34.06
+     - five blocks extracted
    * - amplifier bandwidth (MHz)
      - at least 1.5
-     - 4.32
-     - 3.19
-     - 6.00
-     - schematic
+     - 5.57
+     - 3.98
+     - 8.02
+     - five blocks extracted
    * - amplifier phase margin, settle low and high (deg)
      - at least 45
-     - 70.2
-     - 59.4
-     - 69.3
-     - schematic
+     - 67.4
+     - 62.2
+     - 65.6
+     - five blocks extracted
    * - amplifier gain margin, settle low and high (dB)
      - at least 10
-     - 16.6
-     - 17.5
-     - 17.1
-     - schematic
+     - 13.3
+     - 18.9
+     - 14.3
+     - five blocks extracted
    * - THD at 300 mVpp, 500 kHz (dB)
      - at most -40 (stretch -50)
-     - -83.0
-     - -83.0
-     - -96.3
-     - schematic
+     - -79.8
+     - -80.5
+     - -79.1
+     - five blocks extracted
    * - swing in the THD bench (mVpp)
      - at least 300
      - 303
      - 303
      - 303
-     - schematic
+     - five blocks extracted
    * - output noise, 10 kHz to 100 MHz (mV rms)
      - 10 to 40
-     - 33.3
-     - 32.5
-     - 32.9
-     - .noise estimate, schematic
+     - 29.8
+     - 27.3
+     - 31.5
+     - .noise estimate, five blocks extracted
    * - DAC INL, 20 seeds (LSB)
      - at most 1.0
-     - 0.14
-     - 0.18
-     - 0.32
-     - extracted
+     - 0.23
+     - 0.22
+     - 0.44
+     - five blocks extracted
    * - DAC step (mV)
      - 6.33 to 7.73
-     - 6.45
-     - 6.50
-     - 6.39
-     - extracted
+     - 6.43
+     - 6.48
+     - 6.36
+     - five blocks extracted
    * - DAC drift between refreshes (LSB)
      - under 1
-     - 0.10
-     - 0.09
-     - 0.10
-     - extracted
+     - 0.14
+     - 0.12
+     - 0.54
+     - five blocks extracted
    * - bias current after a supply ramp, worst trim
      - 0.95 to 1.05
      - 1.00
@@ -574,49 +574,49 @@ marks a corner at which the row is not judged.
      - 0
      - 0
      - 0
-     - schematic
+     - five blocks extracted
    * - settle release, back within 1 LSB (ns)
      - at most 640
-     - 133
-     - 180
-     - 75
-     - schematic
+     - 212
+     - 454
+     - 59
+     - five blocks extracted
    * - settle release at fast and 1.62 V (ns)
      - at most 640
      - \-
      - \-
-     - 307
-     - schematic
+     - 387
+     - five blocks extracted
    * - trip code after a refresh
      - 62 to 66
      - 64.06
-     - 63.06
-     - 64.94
-     - schematic, extracted DAC
+     - 62.94
+     - 64.69
+     - five blocks extracted
    * - trip code reversals
      - 0
      - 0
      - 0
      - 0
-     - schematic, extracted DAC
+     - five blocks extracted
    * - trip code spread, 20 seeds (sigma, codes)
      - at most 1.5
-     - 1.07
+     - 1.11
      - \-
      - \-
-     - schematic, extracted DAC
+     - five blocks extracted
    * - model threshold against the chain (LSB)
      - at most 1.0
-     - 0.38
-     - 0.28
-     - 0.40
-     - model and schematic
+     - 0.25
+     - 0.26
+     - 0.22
+     - model and five blocks extracted
    * - decorrelation rate K (1/s)
      - at least 6e6 at slow (stretch 1.5e7)
-     - 2.07e7
-     - 1.53e7
-     - 2.73e7
-     - model
+     - 2.14e7
+     - 1.55e7
+     - 2.97e7
+     - model, from five blocks extracted
    * - synapse testbench errors, codes checked
      - 0, at least 1000
      - 0, 45722
@@ -632,8 +632,8 @@ marks a corner at which the row is not judged.
    * - setup and hold slack after routing (ns)
      - at least 0
      - \-
-     - 1.07, 0.12
-     - 6.57, 0.10
+     - 0.29, 0.19
+     - 5.36, 0.13
      - routed netlist
    * - route violations
      - 0
@@ -641,7 +641,7 @@ marks a corner at which the row is not judged.
      - \-
      - \-
      - routed netlist
-   * - DRC (Magic, KLayout) and LVS (netgen) of the DAC
+   * - DRC (Magic, KLayout) and LVS (netgen) of the five drawn blocks
      - clean, match
      - clean, match
      - \-
@@ -650,8 +650,9 @@ marks a corner at which the row is not judged.
 
 The synapse's flow times the slow corner with ss_n40C_1v60 and the fast corner
 with ff_n40C_1v95 Liberty, because these cells are slower cold than hot at
-1.6 V and the kit has no view at 0 C. It is routed at 40 % utilisation in
-13,243 um2 of core with 661 cells.
+1.6 V and the kit has no view at 0 C. The spins' input delay is half the
+period plus 2.8 ns, the extracted comparator's 10 uV decision at slow. It is
+routed at 40 % utilisation in 12,112 um2 of core with 618 cells.
 
 Verification
 ------------

@@ -689,8 +689,10 @@ layout.
 
 The crossing of slow transistors with low passives cannot be set as a row,
 because a row's conditions cannot move the resistor and MIM corners. It is
-kept by ``make crossings`` (release recovery 386 ns, within the 640 ns hold)
-and listed in ``signoff/pending``. Every other crossing of the specification's
+kept by a ``signoff sim`` run of ``release`` at that crossing (``make
+crossings`` holds the corner), and listed in ``signoff/pending``. With the five
+drawn blocks extracted the recovery there is 501 ns, within the 640 ns hold
+(386 ns on the schematics). Every other crossing of the specification's
 ranges is recorded in ``doc/crossings.rst``, from runs on the schematics before
 the noise path and the comparator were drawn. The crossings have not been run
 again on the drawn blocks.

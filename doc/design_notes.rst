@@ -536,3 +536,21 @@ input delay at the value named.
   with 618 cells instead of 669. The synapse testbench finds no difference
   against the model. A tighter ABC delay target (3 and 5 ns instead of the
   20 ns period) gave the same routed slack.
+
+CI time
+-------
+
+Figures are from two clean runs of ``.ci/run`` and from ``signoff sim`` runs of
+single benches at every corner.
+
+- **Over the CPU budget.** The first clean run with every drawn block listed
+  took 30.6 minutes on 8 cores and 214.2 CPU-minutes in all, over the 200
+  that keep a 2-core machine inside CI's limit. The 86 runs of the ``dac``
+  bench held its step to 0.1 ns. At 0.2 ns the INL moves by at most
+  0.008 LSB and the step by at most 0.001 mV at any corner, and each run takes
+  about 60 % of the time, so the bench now steps at most 0.2 ns. The next
+  clean run took 26.9 minutes and 185.3 CPU-minutes.
+- **Steps that were kept.** ``release`` at 0.2 ns instead of 0.05 ns moved the
+  recovery from 212 to 261 ns at tt and from 59 to 13 ns at fast, and
+  ``dac_hold`` at 2 ns instead of 1 ns moved the drift at fast from 0.54 to
+  0.41 LSB, so both keep their steps.

@@ -19,7 +19,7 @@ noise v(vamp) vsupa dec 40 10k 100meg 1
 let vout_rms_mv = 1000*onoise_total
 let total = onoise_total^2
 let diodes = onoise_total.m.xsource.xmtop.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xsource.xmbottom.msky130_fd_pr__pfet_01v8^2
-let sink = onoise_total.m.xsource.xmsink1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink4.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink5.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsinkin.msky130_fd_pr__nfet_01v8^2
+let sink = onoise_total.m.xsource.xmsink1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsink3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsource.xmsinkin.msky130_fd_pr__nfet_01v8^2
 let bias = onoise_total.m.xbias.xmn1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmp1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmp2.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmpnoise.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmn2a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2b.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2c.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmn2d.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmpbuf.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xbias.xmpamp.msky130_fd_pr__pfet_01v8^2
 let share_noise_diodes_pct = 100*diodes/total
 let share_noise_sink_pct = 100*sink/total

@@ -320,9 +320,11 @@ slow and fast (.noise estimate, five blocks extracted). Its band runs from 71,
 56 and 89 kHz, set by the AC coupling, to 3.5, 2.5 and 5.3 MHz at -3 dB
 (``model`` runs). With noise_en low the output noise is still 11.3, 10.4 and
 12.1 mV rms (``noise``), from the amplifier's own noise and from the replica
-stack, which at 24 copies lowers the source's density about fivefold. The
-shares of the source's diodes and sink, the bias and the rest are printed by
-``make noise-shares`` on the schematics.
+stack, which at 24 copies lowers the source's density about fivefold. On the
+schematics (``make noise-shares``, which reads each device's noise by name)
+the sink makes 69 to 72 % of the output noise power, the diodes 18 to 21 %,
+the bias 1.2 to 1.6 % and the rest, mostly the follower and the amplifier,
+about 8 %.
 
 Decorrelation
 ~~~~~~~~~~~~~

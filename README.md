@@ -20,7 +20,7 @@ Every block is a hand-written transistor circuit. The DAC, the noise source, the
 
 ## Results
 
-All figures below are from the last run of `.ci/run` on a clean clone (2026-12-21, 26.9 minutes) with an empty HOME and PATH limited to the system's directories, which runs `signoff run` on every configuration in `signoff/`. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
+All figures below are from one run of `.ci/run` on a clean clone (2026-12-21, 26.9 minutes) with an empty HOME and PATH limited to the system's directories, which runs `signoff run` on every configuration in `signoff/`. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|

@@ -453,7 +453,9 @@ Review of the plan for drawn blocks and modes
      - minor
      - Both inputs are driven through equal impedances and the step is held
        at 0.025 ns through each decision.
-     - ``comparator_offset``, unchanged at half the step.
+     - ``comparator_offset``. On the first drawn layout the offset at tt and
+       the 10 uV decision at slow came out the same at half the step
+       (0.0125 ns), in design-time runs.
    * - Q8
      - The ideal capacitor standing for Cin's bottom plate fails LVS once the
        amplifier is drawn.

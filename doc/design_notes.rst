@@ -426,8 +426,9 @@ Figures are from ``source_pole`` and ``noise``.
   a release run at tt took 290 s against 46 s. The replica is now 24 copies,
   120 fingers, and the whole channel run at tt takes 477 s with every drawn
   block extracted (373 s with the source as a schematic). The residual noise
-  with noise_en low rises from about 7.5 to about 10 mV rms on the schematic,
-  which the deterministic mode of the next stage takes out anyway.
+  with noise_en low rises from 7.3 to 8.6 mV rms (schematic, 100 copies) to
+  10.4 to 12.1 mV rms (extracted, 24 copies) over the corners, which the
+  deterministic mode of the next stage is to take out.
 
 Follower
 --------

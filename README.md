@@ -95,7 +95,7 @@ The drawn figures include three design changes made after layout, each recorded 
 
 ### CI time
 
-The configurations run side by side. The whole CI run took 26.9 minutes on 8 cores, and the sum of the configurations' run times was 185.3 CPU-minutes: 167.5 for the channel configuration, 9.8 for the DAC's, 6.8 for the comparator's and 1.2 for the other three together. That is under the 200 CPU-minutes budgeted so that a 2-core machine stays inside CI's 120-minute limit. CI has not been run on a 2-core machine. The channel configuration's rows took 23.2 minutes of wall time and its faults 3.3. With every core busy, one run at one corner took 11.1 minutes for `channel_sequence`, 9.9 for `channel`, 3.3 for `model`, 2.3 for each of the 23 `threshold` runs and 0.3 for each of the 63 `dac` runs, and the synapse's flow took 3.3 minutes on two threads. An extracted `channel_sequence` at slow took 8.9 minutes alone. A clean run of a later commit, whose changes since touched no bench, took 28.0 minutes and 195.3 CPU-minutes with three other simulations on the machine for part of it, with the same figures for every row. An earlier clean run with the DAC bench at 0.1 ns steps took 30.6 minutes and 214.2 CPU-minutes. The bench now steps at most 0.2 ns, which gives the INL within 0.01 LSB and the step within 0.001 mV of the finer run.
+The configurations run side by side. The whole CI run took 26.9 minutes on 8 cores, and the sum of the configurations' run times was 185.3 CPU-minutes: 167.5 for the channel configuration, 9.8 for the DAC's, 6.8 for the comparator's and 1.2 for the other three together. That is under the 200 CPU-minutes budgeted so that a 2-core machine stays inside CI's 120-minute limit. CI has not been run on a 2-core machine. The channel configuration's rows took 23.2 minutes of wall time and its faults 3.3. With every core busy, one run at one corner took 11.1 minutes for `channel_sequence`, 9.9 for `channel`, 3.3 for `model`, 2.3 for each of the 23 `threshold` runs and 0.3 for each of the 63 `dac` runs, and the synapse's flow took 3.3 minutes on two threads. An extracted `channel_sequence` at slow took 8.9 minutes alone. Two clean runs of later commits, whose changes touched no bench, gave the same figure for every row. One took 28.0 minutes and 195.3 CPU-minutes with three other simulations on the machine for part of it. The last, on otherwise idle cores, took 20.7 minutes and 144.0 CPU-minutes, of which the channel configuration took 129.3. An earlier clean run with the DAC bench at 0.1 ns steps took 30.6 minutes and 214.2 CPU-minutes. The bench now steps at most 0.2 ns, which gives the INL within 0.01 LSB and the step within 0.001 mV of the finer run.
 
 ## Layouts
 

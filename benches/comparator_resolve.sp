@@ -164,6 +164,10 @@ while pass lt iterations + 4
     end
     let worst = 0
     foreach trial 1 3
+      if crossing[$trial] eq 0
+        echo "comparator_resolve.sp: spin never crossed mid-supply in trial $trial at $&overdrive V"
+        quit 1
+      end
       let delay = 1e9*(crossing[$trial] - first_fall - $trial*period - edge/2)
       if delay gt worst
         let worst = delay

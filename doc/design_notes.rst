@@ -399,6 +399,18 @@ Layout primitives
   failed the spacing rule. The shared transistor primitive now draws one NPC
   box along the gate strap of any multi-finger device.
 
+- **First DRC and LVS runs of each block.** Each block's first
+  ``--only drc,lvs`` run of its configuration found spacing faults of the
+  kind a first draw has, each mended in the script: li tails that stopped
+  short of their contact column, implant and NPC gaps between fingers, poly
+  straps of neighbouring devices too close (the amplifier's mirror and m5 now
+  sit on separate diffusions), a guard ring's n-well offset, and notches and
+  merged vias on metal 1 to 3 in the comparator. LVS found the amplifier's
+  summing rail undrawn, one column of its shunt switch off its track and the
+  mirror row's vdda track short of the supply, an undrawn drain column of an
+  odd-fingered source row, and the follower's mirror diode column off its
+  strap.
+
 Noise source
 ------------
 

@@ -11,6 +11,7 @@ xsettle_buffer settle_logic 0 0 vdd vdd settle_ext sky130_fd_sc_hd__buf_2
 vjoin noise_out buffer_in dc 0
 
 .csparam release_s = {release + 75p}
+.csparam hold_end_s = {release + 75p + 640n}
 .csparam lsb_v = 7.03m
 
 .control
@@ -33,6 +34,12 @@ else
   let peak_mv = 1000*low
 end
 echo "peak_mv = $&peak_mv"
+
+* TAIL AT THE END OF THE HOLD
+* Signed, when the synapse raises cmp_en again 32 cycles after the settle edge
+meas tran hold_tail find excursion at=$&hold_end_s
+let tail_lsb = hold_tail/lsb_v
+echo "tail_lsb = $&tail_lsb"
 
 * RECOVERY
 * Back within 1 LSB for good: the last crossing of the 1 LSB band, with the end of the run inside it

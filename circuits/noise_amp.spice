@@ -54,22 +54,22 @@ xrf12 f11 f12 vss sky130_fd_pr__res_high_po w=0.35 l=95.55
 xrf13 f12 sum vss sky130_fd_pr__res_high_po w=0.35 l=95.55
 
 * SETTLE SWITCHES
-* The shunts across Rf and Rin keep the 50:1 ratio, with the Rin switch fifty times wider than the
-* Rf switch, so the loop gain barely changes while Cin charges from the output.
-xrsf out shunt_f vss sky130_fd_pr__res_high_po w=0.35 l=23.4 ; 24 kohm
-xmsf shunt_f settle sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xrsi sum shunt_i vss sky130_fd_pr__res_high_po w=5 l=6.3 ; 490 ohm
-xmsi shunt_i settle top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* The shunts across Rf and Rin keep the 50:1 ratio, with each switch about the same share of its path at
+* every corner, so the loop gain barely changes while Cin charges from the output. Charge that msi leaves
+* on Cin reaches vamp fifty times larger and decays with Rin Cin, beyond the cmp_en hold, so the Rin path
+* is about 2 kohm at tt with a 20 um switch rather than 0.5 kohm with 100 um.
+xrsf out shunt_f vss sky130_fd_pr__res_high_po w=0.35 l=95.55 ; one Rf segment, 96 kohm
+xmsf shunt_f settle sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; near rsf at slow, as msi is near rsi
+xrsi sum shunt_i vss sky130_fd_pr__res_high_po w=1.41 l=6.78 ; 1.84 kohm
+xmsi shunt_i settle top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; odd, so both ends abut a dummy
 
 * CHARGE CANCELLATION
-* Charge left on Cin when settle falls reaches the output fifty times larger, and charge left on sum
-* makes a lobe of up to 200 mV lasting 150 ns, so dummies switched in antiphase take back the channel
-* charge of the switches on each side. The inverter trips high, so the dummies turn on while the main
-* switches turn off rather than a nanosecond later.
+* Dummies switched in antiphase take back the channel charge of the switches on each side. The inverter
+* trips high, so the dummies turn on while the main switches turn off rather than a nanosecond later.
 xminvp settle_b settle vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xminvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
-xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; under half, so the lobe has one sign at every corner
-xmdummy_sum sum settle_b sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmdummy_top top settle_b top vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; longer for the share of channel charge that reaches Cin at fast
+xmdummy_shunt shunt_i settle_b shunt_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 8 of 20 um, as one finger left lobes near 100 mV
+xmdummy_sum sum settle_b sum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; half of msf
 
 .ends noise_amp

@@ -13,15 +13,15 @@ SIZE = {
     "m3": (4.0, 2, 0.18), "m5": (4.0, 2, 0.18),
     "m6": (2.0, 2, 1.0), "m7": (2.0, 2, 1.0), "m8": (5.0, 4, 0.5),
     "m9": (2.5, 4, 0.5), "m10": (5.0, 12, 0.5),
-    "msf": (2.0, 1, 0.15), "msi": (4.0, 25, 0.15),
-    "mdummy_sum": (1.0, 1, 0.15), "mdummy_shunt": (4.0, 9, 0.15), "mdummy_top": (4.0, 15, 0.18),
+    "msf": (1.0, 1, 0.15), "msi": (4.0, 5, 0.15),
+    "mdummy_sum": (0.5, 1, 0.15), "mdummy_shunt": (4.0, 2, 0.15), "mdummy_top": (4.0, 3, 0.18),
     "minvp": (4.0, 4, 0.15), "minvn": (1.0, 1, 0.15),
 }
 CM1, CM2 = (9.6, 9.6), (6.9, 6.9)    # w along x, l along y
 CIN_UNIT, CIN_SIDE = 22.17, 8        # 64 units
 R_WIDTH, R_LENGTH = 0.35, 95.55       # one segment of Rin and Rf
-RSF = (0.35, 23.4)
-RSI = (5.0, 6.3)
+RSF = (R_WIDTH, R_LENGTH)
+RSI = (1.41, 6.78)
 
 # RESISTOR BANK
 # Rin segments sit at 2, 6, 10 and 14 among the seventeen, so both resistors share one centroid.
@@ -297,25 +297,28 @@ def bank(c):
 
 # SETTLE SWITCHES
 def settle(c, x_shunt, y_shunt):
-    # msf as two fingers round shunt_f, its dummy abutting on the sum side; sum columns joined in metal 1
-    w = SIZE["mdummy_sum"][0]
+    # msf on one finger, its half-width dummy on a diffusion of its own on the sum side; sum columns
+    # joined in metal 1 along the bottom, where the narrow dummy has its contacts
+    w = SIZE["msf"][0]
     x_msf, yb = 36.0, Y_SUM + 1.7
-    dummy, dummy_gate = device(c, x_msf, yb, SIZE["mdummy_sum"], NSDM, yb + w + 0.6)
+    y_shunt_f = yb + w + 0.6
+    x_dummy = x_msf - 2 * 0.29 - SIZE["mdummy_sum"][2] - 0.4
+    dummy, dummy_gate = device(c, x_dummy, yb, SIZE["mdummy_sum"], NSDM, y_shunt_f)
+    c.box(NSDM, x_dummy, yb - 0.125, x_msf, yb + SIZE["mdummy_sum"][0] + 0.125)
     msf_gate_y = yb - 0.6
-    switch, msf_gates = device(c, x_msf + 0.29 + SIZE["mdummy_sum"][2], yb, (w, 2, SIZE["msf"][2]), NSDM, msf_gate_y)
-    sum_columns = [dummy[0], switch[0], switch[2]]
-    y_mid = yb + 0.5
+    switch, msf_gates = device(c, x_msf, yb, SIZE["msf"], NSDM, msf_gate_y)
+    sum_columns = [dummy[0], dummy[1], switch[0]]
+    y_mid = yb + SIZE["mdummy_sum"][0] / 2
     for x in sum_columns:
         c.mcon(x, y_mid)
     hline(c, M1, sum_columns[0], sum_columns[-1], y_mid)
     li_tail(c, dummy[0], y_mid, Y_SUM)
-    y_shunt_f = yb + w + 0.6
     li_tail(c, switch[1], yb + w - 0.3, y_shunt_f)
     hline(c, M1, switch[1], x_shunt, y_shunt_f)
     drop(c, x_shunt, y_shunt, y_shunt_f)
 
     # msi with its dummies abutting on either side: gates of msi below, of the dummies above
-    x_row, yb = 30.0, Y_SUM + 12.7
+    x_row, yb = 30.0, Y_SUM + 13.7
     size = SIZE["msi"]
     gate_low, gate_high = yb - 0.6, yb + size[0] + 0.6
     shunt_dummy, _ = device(c, x_row, yb, SIZE["mdummy_shunt"], NSDM, gate_high)
@@ -327,12 +330,13 @@ def settle(c, x_shunt, y_shunt):
     y_shunt_i, y_top, y_vss = gate_high + 0.7, gate_high + 1.4, gate_high + 2.4
 
     # The columns at each abutment are hemmed in by gates on both sides, so they join their
-    # neighbours at mid height.
-    for first, second in ((switch[0], switch[2]), (switch[-1], switch[-3])):
-        c.mcon(first, y_mid)
-        c.mcon(second, y_mid)
-        hline(c, M1, first, second, y_mid)
-    track(c, switch[2:-1:2], yb + size[0] - 0.5, y_shunt_i, reach=[x_row - 0.5])
+    # neighbours near mid height, at two heights so that the joins clear each other on a short row.
+    for first, second, y in ((switch[0], switch[2], y_mid + 0.4), (switch[-1], switch[-3], y_mid - 0.4)):
+        c.mcon(first, y)
+        c.mcon(second, y)
+        hline(c, M1, first, second, y)
+    x_rsi = 39.6
+    track(c, switch[2:-1:2], yb + size[0] - 0.5, y_shunt_i, reach=[x_row - 0.5, x_rsi + RSI[0] / 2])
     track(c, switch[1:-1:2], yb + size[0] - 0.5, y_top, reach=[X_ARRAY - 2.0])
     track(c, shunt_dummy[:-1], yb + 0.5, y_low, reach=[x_row - 0.5])
     track(c, top_dummy[1:], yb + 0.5, y_low, reach=[X_ARRAY - 2.0])
@@ -342,9 +346,9 @@ def settle(c, x_shunt, y_shunt):
         c.box(M4, X_ARRAY - 2.25, y - 0.5, X_ARRAY + 0.5, y + 0.5)
 
     # rsi from the summing rail up to shunt_i
-    (xb, yb_r), (xt, yt_r) = poly_resistor(c, 39.6, Y_SUM + 2.7, *RSI)
-    c.box(M1, 39.6, Y_SUM, 44.6, yb_r)
-    drop(c, 42.0, yt_r, y_shunt_i)
+    (xb, yb_r), (xt, yt_r) = poly_resistor(c, x_rsi, Y_SUM + 2.7, *RSI)
+    c.box(M1, x_rsi, Y_SUM, x_rsi + RSI[0], yb_r)
+    drop(c, xt, yt_r, y_shunt_i)
 
     # inverter for settle_b, left of the row
     x_inv_n, x_inv_p = 22.0, 26.0
@@ -355,7 +359,7 @@ def settle(c, x_shunt, y_shunt):
     y_settle_b = gate_high
     track(c, inv_p[1::2], yb + SIZE["minvp"][0] - 0.5, y_settle_b)
     li_tail(c, inv_n[1], yb + SIZE["minvn"][0] - 0.3, y_settle_b)
-    hline(c, M1, inv_n[1], top_dummy[-1], y_settle_b)
+    hline(c, M1, inv_n[1], max(top_dummy[-1], dummy_gate[0]), y_settle_b)
     track(c, inv_p[0::2] + [tap_n], yb + 0.5, y_shunt_i)
     hline(c, M1, X_VDDA, inv_p[0], y_shunt_i)
     c.via1(X_VDDA, y_shunt_i)
@@ -369,9 +373,9 @@ def settle(c, x_shunt, y_shunt):
     c.via1(X_VSS, y_vss)
 
     # settle: every gate on one metal 1 line, msf reached through metal 2
-    hline(c, M1, 0.0, switch_gates[-1], gate_low)
-    c.label(M1, "settle", 0.3, gate_low)
     x_settle = 38.2
+    hline(c, M1, 0.0, max(switch_gates[-1], x_settle), gate_low)
+    c.label(M1, "settle", 0.3, gate_low)
     hline(c, M1, msf_gates[-1], x_settle, msf_gate_y)
     drop(c, x_settle, msf_gate_y, gate_low)
 
@@ -437,7 +441,7 @@ def build(path):
     cin_array(c)
 
     # supply trunks
-    top = Y_SUM + 21.0
+    top = Y_SUM + 22.0
     vline(c, M2, X_VDDA, 0.3, top)
     vline(c, M2, X_VSS, 0.3, top)
     c.label(M2, "vdda", X_VDDA, top)

@@ -220,6 +220,75 @@ Figures are from ``release``, ``amp_thd`` and a design-time variant of
   (see the pending list), so the crossings keep it.
 - **Residual after release.** The amplifier's residual 1 us after release is
   now -2.2, -4.2 and +0.5 mV at tt, slow and fast (``amp_thd``), under 1 LSB.
+- **Tail at the end of the hold.** With the drawn amplifier, vamp at slow
+  undershot to -8.1 mV after the +211 mV lobe and was still -6.3 mV
+  (0.90 LSB) when cmp_en returns, 640 ns after settle falls. The release
+  row's 454 ns was where that tail crossed 1 LSB, so a slightly deeper tail
+  would have crossed it only after the hold. The tail decays with Rin Cin
+  (1.6 us), so it is charge left on Cin, which reaches vamp 52 times larger.
+  It comes from switch charge that the dummies miss, from the settle and
+  settle_b routing past the top plate (1.2 and 2.5 fF extracted), and from
+  current through Rin while the summing node moves during the lobe.
+- **Fix.** We scaled both shunt paths up in resistance and their switches
+  and dummies down, so the charge shrinks about fivefold and the 50:1 ratio
+  holds. The Rin shunt is 1.84 kohm with a 20 um switch (five fingers)
+  instead of 490 ohm with 100 um, and the Rf shunt is one Rf segment
+  (96 kohm) with a 1 um switch instead of 24 kohm with 2 um. The dummies are
+  0.5 um on sum, 8 um on shunt_i and 12 um on the top plate. The shorter row
+  leaves 0.86 and 0.60 fF of settle and settle_b routing on the top plate,
+  which nearly cancel. The table below gives ``release`` before and after,
+  from ``signoff sim`` runs on 2026-12-21 with the amplifier extracted. The
+  tail is signed (``tail_lsb``). At slow transistors with low passives, the
+  crossing that the pending list keeps, recovery fell from 501 to 58 ns and
+  the tail is -0.13 LSB.
+- **One sign of lobe given up.** With one 4 um finger on shunt_i instead of
+  two, the lobe kept one sign but grew to +100 and +128 mV at slow and fast
+  (a netlist variant that was not kept). The lobe is over within 100 ns, long
+  before cmp_en returns, so we kept two fingers and the smaller lobe.
+- **Slower recharge of Cin after a large step.** The small-signal time
+  constant of the settle state, the Rin shunt and its switch against Cin, is
+  now 128, 282 and 109 ns at tt, slow and fast instead of 34, 65 and 29 ns
+  (computed from their resistances at each corner), so the 2.56 us of settle
+  holds 9 to 23 of them. A large step is limited by the output's current
+  through the Rf shunt instead. From a discharged Cin, vamp came back within
+  0.5 LSB 5.5, 5.1 and 5.4 us after settle rose, against 2.0, 2.5 and 1.8 us
+  before (a design-time transient, amplifier extracted, not kept). Settle is
+  high through reset as well, and the channel testbenches hold reset for
+  10 us, so Cin is charged before cmp_en first rises. A power-up reset
+  shorter than about 3 us would no longer cover it. A noise_en edge moves
+  buffer_out by about 15 mV for a few hundred nanoseconds, and vamp was
+  within 0.001 LSB at the end of the 128 cycles at slow.
+- **Loop and band.** The shunt_i junctions no longer load the summing node
+  through 490 ohm, so the run-state phase margin rose from 67.4, 69.0 and
+  65.6 to 70.0, 71.2 and 68.6 degrees (``amp_loop``) and the band fell from
+  5.57, 3.98 and 8.02 to 5.39, 3.82 and 7.90 MHz (``amp``). In the settle
+  state the Cin zero now sits below the crossing, and the worst gain margin
+  rose from 13.3 to 18.7 dB. K at slow is 1.55e7 1/s (``model``), and the
+  residual 1 us after release is -0.13, -0.68 and +0.61 mV (``amp_thd``).
+
+.. list-table:: Settle release before and after the resized shunts
+   :header-rows: 1
+
+   * - Corner
+     - Tail at the end of the hold (LSB)
+     - Lobe (mV)
+     - Back within 1 LSB (ns)
+   * - tt
+     - -0.69 / -0.10
+     - +174 / +17
+     - 212 / 55
+   * - slow
+     - -0.90 / -0.13
+     - +211 / +30
+     - 454 / 96
+   * - fast
+     - -0.28 / +0.09
+     - +48 / -57
+     - 59 / 64
+   * - fast, 1.62 V
+     - -0.81 / -0.13
+     - +287 / +40
+     - 387 / 57
 
 Trip point
 ----------

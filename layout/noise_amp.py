@@ -13,15 +13,15 @@ SIZE = {
     "m3": (4.0, 2, 0.18), "m5": (4.0, 2, 0.18),
     "m6": (2.0, 2, 1.0), "m7": (2.0, 2, 1.0), "m8": (5.0, 4, 0.5),
     "m9": (2.5, 4, 0.5), "m10": (5.0, 12, 0.5),
-    "msf": (1.0, 1, 0.15), "msi": (4.0, 5, 0.15),
+    "msf": (1.0, 1, 0.15), "msi": (4.0, 5, 0.15),   # msi odd, so a dummy abuts at each end
     "mdummy_sum": (0.5, 1, 0.15), "mdummy_shunt": (4.0, 2, 0.15), "mdummy_top": (4.0, 3, 0.18),
     "minvp": (4.0, 4, 0.15), "minvn": (1.0, 1, 0.15),
 }
 CM1, CM2 = (9.6, 9.6), (6.9, 6.9)    # w along x, l along y
 CIN_UNIT, CIN_SIDE = 22.17, 8        # 64 units
 R_WIDTH, R_LENGTH = 0.35, 95.55       # one segment of Rin and Rf
-RSF = (R_WIDTH, R_LENGTH)
-RSI = (1.41, 6.78)
+RSF = (R_WIDTH, R_LENGTH)             # one Rf segment
+RSI = (1.41, 6.78)                    # 1.84 kohm, for the 50:1 ratio of the shunt paths
 
 # RESISTOR BANK
 # Rin segments sit at 2, 6, 10 and 14 among the seventeen, so both resistors share one centroid.

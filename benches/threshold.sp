@@ -3,8 +3,9 @@ rudder-spin channel: trip code after a ladder refresh, comparator clocking, nois
 .include $ROOT/circuits/channel.spice
 
 .csparam vdd_c={vdd}
-.param max_step=0.05n sweep_first=58 sweep_last=70
+.param max_step=0.05n sweep_first=60 sweep_last=68
 .csparam step_limit={max_step}
+.csparam coarse_limit={6*max_step}
 .csparam first_code={sweep_first}
 .csparam last_code={sweep_last}
 
@@ -75,6 +76,33 @@ vstair stair_pin 0 pwl(0 0 1 0)
 rstair stair_pin stair 1k
 xinject xchannel.vdac stair sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
+* STEP CONTROL
+* ngspice's maximum step is one value for the whole run, and a breakpoint cuts the step to a tenth,
+* so the fine step is forced through truncation error instead. Three phases of a sine on dummy
+* capacitors keep every step just under max_step while decide_gate is high, that is through each
+* enabled evaluation until the latch outputs have split, and under a third of it through each
+* falling dac_rst edge (switch_window). Elsewhere the step may reach coarse_limit. The deck checks
+* the steps taken.
+vdecide_window decide_window 0 pwl(0 0 1 0)
+vswitch_window switch_window 0 pwl(0 0 1 0)
+rdecide_window decide_window 0 1k
+rswitch_window switch_window 0 1k
+bdecide_gate decide_gate 0 v = v(decide_window)
++ * u2((0.9*{vdd} - abs(v(xchannel.xcomparator.outa) - v(xchannel.xcomparator.outb)))/(0.1*{vdd}))
+.param force_rate={0.95/max_step}
+bdecide_a decide_a 0 v = v(decide_gate)*sin(force_rate*time)
+bdecide_b decide_b 0 v = v(decide_gate)*sin(force_rate*time + 1.0471976)
+bdecide_c decide_c 0 v = v(decide_gate)*sin(force_rate*time + 2.0943951)
+bswitch_a switch_a 0 v = v(switch_window)*sin(3*force_rate*time)
+bswitch_b switch_b 0 v = v(switch_window)*sin(3*force_rate*time + 1.0471976)
+bswitch_c switch_c 0 v = v(switch_window)*sin(3*force_rate*time + 2.0943951)
+cdecide_a decide_a 0 1p
+cdecide_b decide_b 0 1p
+cdecide_c decide_c 0 1p
+cswitch_a switch_a 0 1p
+cswitch_b switch_b 0 1p
+cswitch_c switch_c 0 1p
+
 * START
 * The bias loop settles only from a running start, and the latch needs a defined state.
 .nodeset v(xchannel.xbias.pbias)={vdd-1.1} v(xchannel.xbias.nbias)=0.75
@@ -92,7 +120,7 @@ set wr_vecnames
 * to the upper code. Both stair shifts and the code step are read from vdac at the end of precharge
 * in that same run, and benches/threshold.py takes the midpoint between the highest stair that
 * decided 0 and the next one up, which resolves the trip code to 1/16 of an LSB.
-let evaluations = 2
+let evaluations = 1
 let stairs = 12
 let stairs_below = 2
 let calibration_volts = 1
@@ -103,6 +131,8 @@ let first_edge = 10.3n
 let edge = 0.2n
 let preamble = 6
 let sample = 0.05n
+let window_lead = 0.25n
+let switch_hold = 1.5n
 
 * Vectors made here live in the constant plot, so every run's plot sees them
 let pass = 1
@@ -118,6 +148,7 @@ let row_code = 0
 let row_stair = 0
 let row_decision = 0
 let row_level = 0
+let longest_step = 0
 
 while pass le 2
 
@@ -208,21 +239,73 @@ while pass le 2
     let signal = signal + 1
   end
 
+  * FINE-STEP WINDOWS
+  * A window opens window_lead before a clock edge and closes with a clock edge or after
+  * switch_hold, so that most of its corners fall on the clock's own breakpoints. Each enabled
+  * evaluation has one until the clock rises again. Each falling dac_rst edge has one from before
+  * the rising clock edge, because the reset switch's charge injection sets the captured ladder.
+  * The ladder came out 0.4 mV off at the coarse step at tt, and 0.12 mV off at max_step at fast.
+  let switch_wave = vector(8*cycles + 2)*0
+  let decide_wave = vector(8*cycles + 2)*0
+  let switch_point = 2
+  let decide_point = 2
+  let cycle = 1
+  while cycle lt cycles
+    if reset_plan[cycle] lt reset_plan[cycle - 1]
+      let opening = (cycle - 0.5)*period
+      let switch_wave[switch_point] = opening - window_lead
+      let switch_wave[switch_point + 2] = opening
+      let switch_wave[switch_point + 3] = 1
+      let switch_wave[switch_point + 4] = opening + switch_hold
+      let switch_wave[switch_point + 5] = 1
+      let switch_wave[switch_point + 6] = opening + switch_hold + edge
+      let switch_point = switch_point + 8
+    end
+    if enable_plan[cycle] eq 1
+      let opening = cycle*period
+      let decide_wave[decide_point] = opening - window_lead
+      let decide_wave[decide_point + 2] = opening
+      let decide_wave[decide_point + 3] = 1
+      let decide_wave[decide_point + 4] = opening + period/2
+      let decide_wave[decide_point + 5] = 1
+      let decide_wave[decide_point + 6] = opening + period/2 + edge
+      let decide_point = decide_point + 8
+    end
+    let cycle = cycle + 1
+  end
+  let switch_wave[switch_point] = cycles*period + period
+  let decide_wave[decide_point] = cycles*period + period
+  alter vswitch_window pwl = switch_wave[0,switch_point + 1]
+  alter vdecide_window pwl = decide_wave[0,decide_point + 1]
+
   * RUN
-  * The step is held to step_limit throughout, because a decision within a few mV of the trip
-  * point comes out wrong or toggles at the simulator's own step.
   let stop_time = cycles*period
-  save spin xchannel.vdac xchannel.vamp xchannel.ibias_amp
-  tran $&sample $&stop_time 0 $&step_limit
+  save spin xchannel.vdac xchannel.vamp xchannel.ibias_amp decide_gate switch_window xchannel.xcomparator.outa xchannel.xcomparator.outb
+  tran $&sample $&stop_time 0 $&coarse_limit
   if v(xchannel.ibias_amp)[0] lt 0.3
     echo "threshold.sp: bias cell did not start"
     quit 1
   end
-  linearize spin xchannel.vdac xchannel.vamp
+
+  * STEPS TAKEN
+  let count = length(time)
+  let step = time[1,count - 1] - time[0,count - 2]
+  let gate = v(decide_gate) + v(switch_window)
+  let inside = (gate[0,count - 2] + gate[1,count - 1]) gt 0.5
+  let longest = vecmax(step*inside)
+  if longest gt step_limit*1.000001
+    echo "threshold.sp: a step of $&longest s through a window exceeds step_limit"
+    quit 1
+  end
+  if longest gt longest_step
+    let longest_step = longest
+  end
+  linearize spin xchannel.vdac xchannel.vamp xchannel.xcomparator.outa xchannel.xcomparator.outb
 
   * DECISIONS
   * Each enabled cycle gives its vdac level at the end of precharge and the spin just before the
-  * next evaluation.
+  * next evaluation. Its latch outputs must have split before the clock rises again, so that
+  * the fine step lasted through the decision.
   let rows = floor(length(enable_plan)*mean(enable_plan) + 0.5)
   let row_code = vector(rows)
   let row_stair = vector(rows)
@@ -236,6 +319,12 @@ while pass le 2
       let row_stair[row] = stair_plan[cycle]
       let row_decision[row] = spin[floor((first_edge + 29.5n + (cycle - 1)*period)/sample + 0.5)] gt half
       let row_level[row] = v(xchannel.vdac)[floor((first_edge + 9.5n + (cycle - 1)*period)/sample + 0.5)]
+      let index = floor((cycle*period + 9.5n)/sample + 0.5)
+      let split = abs(v(xchannel.xcomparator.outa)[index] - v(xchannel.xcomparator.outb)[index])
+      if split lt 0.9*vdd_c
+        echo "threshold.sp: the latch of cycle $&cycle had not resolved by the end of its evaluation"
+        quit 1
+      end
       let row = row + 1
     end
     let cycle = cycle + 1
@@ -313,6 +402,9 @@ while pass le 2
 
   let pass = pass + 1
 end
+
+let decision_step_ps = 1e12*longest_step
+echo "decision_step_ps = $&decision_step_ps"
 .endc
 
 .end

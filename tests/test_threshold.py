@@ -21,22 +21,22 @@ def level(code):
     return MIDSCALE + (code - 64) * LSB
 
 
-def integer_rows(trip, first=58, last=70):
+def integer_rows(trip, first=58, last=70, evaluations=1):
     rows = []
     for code in range(first, last + 1):
-        for _ in range(2):
+        for _ in range(evaluations):
             rows.append(dict(code=code, stair_v=0.0, decision=int(code > trip), vdac=level(code)))
     rows.append(dict(code=last, stair_v=1.0, decision=1, vdac=level(last) + LSB / VOLTS_PER_LSB))
     return rows
 
 
-def fine_rows(trip, lower):
+def fine_rows(trip, lower, evaluations=1):
     rows = []
     for stair in range(-2, 10):
         stair_v = stair * VOLTS_PER_LSB / 8
         vdac = level(lower) + stair_v * LSB / VOLTS_PER_LSB
         rows.append(dict(code=lower, stair_v=stair_v, decision=int(vdac > level(trip)), vdac=vdac))
-    for _ in range(2):
+    for _ in range(evaluations):
         rows.append(dict(code=lower + 1, stair_v=0.0, decision=1, vdac=level(lower + 1)))
     return rows
 
@@ -69,6 +69,18 @@ def test_fraction_lands_between_stairs():
     assert result == pytest.approx(66 + 7 / 16, abs=1e-6)
     assert step == pytest.approx(LSB, rel=1e-6)
     assert reversals == 0
+
+
+def test_repeated_evaluations_give_the_same_answer():
+    lower, reversals = threshold.bracket(integer_rows(62.3, evaluations=2))
+    result, _, _ = threshold.fine_threshold(fine_rows(62.3, lower, evaluations=2), lower)
+    assert (lower, reversals) == (62, 0)
+    assert result == pytest.approx(62 + 5 / 16, abs=1e-6)
+
+
+def test_narrow_sweep_around_the_trip():
+    lower, reversals = threshold.bracket(integer_rows(63.7, first=61, last=67))
+    assert (lower, reversals) == (63, 0)
 
 
 def test_trip_above_the_last_stair_is_bounded_by_the_upper_code():
@@ -143,6 +155,12 @@ def test_sweep_without_a_zero_fails():
 def test_sweep_ending_in_a_zero_fails():
     with pytest.raises(threshold.RecordError):
         threshold.bracket(integer_rows(75))
+
+
+@pytest.mark.parametrize("trip", [60.5, 67.5])
+def test_trip_outside_a_narrow_sweep_fails(trip):
+    with pytest.raises(threshold.RecordError):
+        threshold.bracket(integer_rows(trip, first=61, last=67))
 
 
 def test_staircase_all_ones_fails():

@@ -96,7 +96,8 @@ crossings: setup logic layout
 	$(PYTHON) benches/crossings.py 4
 
 # THRESHOLD AT HALF THE STEP
-# Outside CI: the trip code at tt with the evaluation step at 0.05 ns and at 0.025 ns, which must agree.
+# Outside CI: the trip code at tt with max_step at 0.05 ns and at 0.025 ns, which must agree. Every step
+# limit of the deck scales with max_step, the coarse one between decisions too.
 threshold-halfstep: layout
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --samples 0 --at max_step=5e-11,2.5e-11 \

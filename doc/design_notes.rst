@@ -636,3 +636,62 @@ single benches at every corner.
   recovery from 212 to 261 ns at tt and from 59 to 13 ns at fast, and
   ``dac_hold`` at 2 ns instead of 1 ns moved the drift at fast from 0.54 to
   0.41 LSB, so both keep their steps.
+
+Threshold bench time
+--------------------
+
+Figures are from ``signoff sim`` runs of ``threshold`` on the extracted
+blocks, on a machine shared with other simulations, so CPU times vary by
+about 15 %. The old deck's 20 seeds are from a clean CI run of the commit
+before the change. The old deck at slow and fast, both decks at 0.025 ns on
+seeds 8 and 17, the old deck at 0.025 ns at fast and the side-by-side pair at
+tt were run by ngspice on the decks as signoff writes them, with its
+settings.
+
+- **Fine step through the whole run.** The deck held the step to 0.05 ns
+  through all 53 cycles of its two passes, and a run took 308, 286 and 298
+  CPU-seconds at tt, slow and fast.
+- **Step forced by truncation error.** ngspice's maximum step holds for the
+  whole run, and each breakpoint cuts the step to a tenth of the gap to the
+  next one, so a dense PWL costs more than it saves. Three dummy capacitors
+  driven by a sine in three phases now keep every step under 0.046 ns while
+  their gate is high, and the step may reach 0.3 ns elsewhere. With two
+  phases a quarter of the steps were rejected (in a design-time deck of the
+  capacitors alone). The gate is high through each enabled evaluation until
+  the latch outputs have split by 90 % of vdd, and through each falling
+  dac_rst edge at a third of the step. The deck fails
+  when a step through a window is longer than max_step or a latch has not
+  split by the end of its evaluation. Every step limit scales with max_step,
+  so ``make threshold-halfstep`` halves them all.
+- **Ladder capture and amplifier ringing.** At the coarse step through the
+  refresh, the reset switch's charge injection left the captured ladder
+  0.4 mV off at tt, hence the windows on dac_rst. The amplifier rings after
+  each comparator kick, and vamp at the end of precharge came out 0.36 mV
+  off at a 1 ns coarse step and about 70 uV off at 0.5 ns at tt. At 0.3 ns,
+  vdac minus vamp after the refresh is within 25 uV at tt and 45 uV at fast
+  of the old deck at 0.025 ns, against 52 and 222 uV for the old deck at
+  0.05 ns.
+- **Fewer cycles.** The two evaluations of each integer code never differed
+  in the old deck's runs at the three corners and 20 seeds, so each code is
+  now evaluated once. The sweep runs from 60 to 68, which holds every
+  corner's and seed's trip point with a code to spare, and a trip point
+  outside it fails the run. A run now has 35 cycles.
+- **Old figures not converged at fast and on four seeds.** At fast the old
+  deck gave 64.687 at 0.05 ns and 64.811 at 0.025 ns, because its captured
+  ladder came out 0.22 mV high at 0.05 ns and a stair decided the other way.
+  The new deck gives 64.809 with max_step at 0.05 ns and 64.808 at
+  0.025 ns. At tt and slow both decks give 64.062 and 62.936, also at half
+  the step. Over the 20 mismatch seeds at tt, seeds 8, 14, 17 and 18 moved
+  up by one stair (0.12 code) and the other 16 by at most 0.003 code. On
+  seeds 8 and 17 the old deck's vdac through the staircase sat 37 to 102 uV
+  above the new deck's, which moves by at most 11 uV at half the step. The
+  old deck at 0.025 ns gives 64.437 and 64.312 for these seeds, against
+  64.312 and 64.187 at 0.05 ns, and the new deck gives 64.436 and 64.311
+  with max_step at 0.05 ns and 64.435 and 64.311 at 0.025 ns. The sigma
+  went from 1.111 to 1.120 code and the mean from 64.080 to 64.105, over
+  trip points from 61.81 to 66.56.
+- **Time.** A run now takes 105, 102 and 103 CPU-seconds at tt, slow and
+  fast, and the 20 seeds and the nominal run at tt, two at a time, took
+  1703 CPU-seconds, 81 a run. Side by side at tt the old and new decks took
+  339 and 94 CPU-seconds, for 64.0 and 16.7 thousand Newton iterations over
+  22.1 and 4.9 thousand time points.

@@ -96,11 +96,11 @@ crossings: setup logic layout
 	$(PYTHON) benches/crossings.py 4
 
 # THRESHOLD AT HALF THE STEP
-# Outside CI: the trip code at tt with max_step at 0.05 ns and at 0.025 ns, which must agree. Every step
-# limit of the deck scales with max_step, the coarse one between decisions too.
+# Outside CI: the trip code at every corner with max_step at 0.05 ns and at 0.025 ns, which must agree.
+# Every step limit of the deck scales with max_step, the coarse one between decisions too.
 threshold-halfstep: layout
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) threshold --corner tt --samples 0 --at max_step=5e-11,2.5e-11 \
+	set -o pipefail; signoff sim $(CONFIG) threshold --samples 0 --at max_step=5e-11,2.5e-11 \
 	  --out build/signoff/threshold_halfstep | tee build/threshold_halfstep.txt
 
 # NOISE SHARES

@@ -140,7 +140,7 @@ make test       # set-up, then the unit tests and signoff run on every configura
 | `make layout-png` | draws `doc/BLOCK_layout.png` from those GDS |
 | `make noise-shares` | runs the noise bench's per-device shares on the schematics at every corner, since extraction renumbers devices |
 | `make crossings` | runs each block's short bench at the crossings and writes `doc/crossings.rst` |
-| `make threshold-halfstep` | runs the threshold bench at tt with max_step at 0.05 ns and at 0.025 ns, every step limit of the deck scaling with it |
+| `make threshold-halfstep` | runs the threshold bench at every corner with max_step at 0.05 ns and at 0.025 ns, every step limit of the deck scaling with it |
 | `make datasheet` | runs `model`, `amp` and `dac` at every corner and draws the datasheet's plots into `doc/` |
 
 ## Layout of the repository

@@ -24,15 +24,15 @@ $(VENV)/installed:
 	touch $@
 
 # LOGIC FOR CO-SIMULATION
-logic: build/channel_logic.vvp build/channel_sequence_logic.vvp
+logic: build/channel_logic.vvp build/channel_group_logic.vvp
 
-build/channel_logic.vvp: rtl/synapse.sv benches/channel_logic.sv
+build/channel_logic.vvp: rtl/synapse.sv benches/channel_logic.sv benches/channel_patterns.svh
 	@mkdir -p build
-	$(IVERILOG) -g2012 -s channel_logic -o $@ $^
+	$(IVERILOG) -g2012 -I benches -s channel_logic -o $@ $(filter %.sv,$^)
 
-build/channel_sequence_logic.vvp: rtl/synapse.sv benches/channel_sequence_logic.sv
+build/channel_group_logic.vvp: rtl/synapse.sv benches/channel_group_logic.sv benches/channel_patterns.svh
 	@mkdir -p build
-	$(IVERILOG) -g2012 -s channel_sequence_logic -o $@ $^
+	$(IVERILOG) -g2012 -I benches -s channel_group_logic -o $@ $(filter %.sv,$^)
 
 # LAYOUT
 # Every drawn block has its own klayout.db script. The PNGs in doc/ are drawn from those GDS and committed.
@@ -51,10 +51,31 @@ layout-png: layout
 	done
 
 # MAIN JOB
-# The whole channel at the typical corner, printing every pattern's spin.
+# The whole channel at the typical corner. Its 32 patterns run as eight groups of four side by side,
+# each from an operating point with the supplies up and the synapse in reset, and each group prints
+# its spins as it ends. CI's channel bench keeps the supply ramp and runs every pattern in one run.
+CHANNEL_GROUPS := 0 1 2 3 4 5 6 7
+CHANNEL_JOBS ?= 8
+
 channel: setup logic layout
-	signoff sim $(CONFIG) channel --corner tt | tee build/channel_tt.txt
-	@grep -h "channel pattern" build/signoff/rudder.sim.channel/spec/channel/tt/run.log
+	@mkdir -p build
+	cat signoff/rudder.toml benches/channel_groups.toml > build/channel_groups.toml
+	@printf '%s\n' $(CHANNEL_GROUPS) | xargs -P $(CHANNEL_JOBS) -I GROUP sh -c '\
+	  signoff sim build/channel_groups.toml channel_group --corner tt -j 1 --at group=GROUP \
+	    --out build/signoff/channel_groupGROUP > build/channel_groupGROUP.txt 2>&1; \
+	  echo $$? > build/channel_groupGROUP.status; \
+	  grep -h "^channel pattern" build/signoff/channel_groupGROUP/spec/channel_group/*/run.log'; \
+	status=0; \
+	for group in $(CHANNEL_GROUPS); do \
+	  [ "$$(cat build/channel_group$$group.status)" = 0 ] || { echo "group $$group failed, see build/channel_group$$group.txt"; status=1; }; \
+	done; \
+	cat build/signoff/channel_group*/spec/channel_group/*/run.log | grep -h "^channel pattern" | sort -k3n > build/channel_tt.txt; \
+	echo "patterns printed: $$(wc -l < build/channel_tt.txt) of 32"; \
+	correct=$$(cat build/signoff/channel_group*/spec/channel_group/*/run.log | \
+	  awk '/^patterns_correct/ {sum += $$3} END {print sum + 0}'); \
+	echo "patterns_correct = $$correct of 32"; \
+	[ "$$(wc -l < build/channel_tt.txt)" = 32 ] && [ "$$correct" = 32 ] || status=1; \
+	exit $$status
 
 # TESTS
 test: setup

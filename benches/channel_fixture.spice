@@ -1,13 +1,18 @@
 * SUPPLIES AND REFERENCES
-* Everything ramps from 0 V in 1 us; rst_n is held low for 10 us after that.
-vsupply_a vdda_pin 0 pwl(0 0 1u {vdd})
+* The including testbench sets supply_start and release. At supply_start 0 everything ramps from 0 V
+* in 1 us, and at 1 the run starts from an operating point with the supplies up.
+vsupply_a vdda_pin 0 pwl(0 {supply_start*vdd} 1u {vdd})
 rsupply_a vdda_pin vdda 2
-vsupply_d vdd_pin 0 pwl(0 0 1u {vdd})
+vsupply_d vdd_pin 0 pwl(0 {supply_start*vdd} 1u {vdd})
 rsupply_d vdd_pin vdd 2
-vref_p vrefp_pin 0 pwl(0 0 1u {vrefp})
+vref_p vrefp_pin 0 pwl(0 {supply_start*vrefp} 1u {vrefp})
 rref_p vrefp_pin vrefp 10
-vref_n vrefn_pin 0 pwl(0 0 1u {vrefn})
+vref_n vrefn_pin 0 pwl(0 {supply_start*vrefn} 1u {vrefn})
 rref_n vrefn_pin vrefn 10
+
+* RESET RELEASE
+* The logic raises rst_n at the first falling clock edge after release.
+vrelease release_pin 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * CLOCK
 vclock clock_pin 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
@@ -15,9 +20,11 @@ rclock clock_pin clock_in 50
 xclock_buffer clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * SYNAPSE IN CO-SIMULATION
-* The including testbench instantiates the logic between clk_logic, spin_logic and the *_l nets.
+* The including testbench instantiates the logic between clk_logic, spin_logic, release_logic and the
+* *_l nets.
 aclock_bridge [clk] [clk_logic] clock_bridge
 .model clock_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+arelease_bridge [release_pin] [release_logic] clock_bridge
 aspin_bridge [spin_load] [spin_logic] spin_bridge
 .model spin_bridge adc_bridge in_low={0.2*vdd} in_high={0.8*vdd}
 

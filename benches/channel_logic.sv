@@ -1,11 +1,13 @@
-// Logic side of the channel testbench: the synapse under test, driven through its configuration chain and judged on the analog spin.
+// Logic side of the channel testbench: the synapse under test, through reset, both noise_en edges, the first refresh and 32 neighbour patterns, judged on the analog spin.
 `timescale 1ns / 1ps
 
 module channel_logic #(
-  parameter int RELEASE_NS = 11000  // rst_n low this long after the supplies start
+  parameter bit RELEASE_SIDE = 1'b1,  // expected spin that the settle release pushes wrong
+  parameter bit REFRESH_SIDE = 1'b1   // expected spin that the refresh pushes wrong
 ) (
   input  logic       clk,
   input  logic       spin,
+  input  logic       release_in,      // rst_n rises at the falling clock edge after this
   output logic [6:0] code,
   output logic       dac_rst,
   output logic       cmp_en,
@@ -13,13 +15,10 @@ module channel_logic #(
   output logic       noise_en
 );
 
-  localparam int PATTERNS   = 32;
-  localparam int HOLD_NS    = 250;
-  localparam int JUDGE_NS   = 200;
-  localparam int SHIFT_WAIT = 110;  // cycles after release before the first load
+  localparam int PATTERNS_PER_EVENT = 4;
 
   logic       rst_n;
-  logic [7:0] spins = 8'h00;
+  logic [7:0] spins;
   logic       cfg_in = 1'b0;
   logic       cfg_shift = 1'b0;
   logic       noise_en_in = 1'b0;
@@ -30,112 +29,129 @@ module channel_logic #(
     .cfg_out, .code, .dac_rst, .cmp_en, .settle, .noise_en
   );
 
-  // CONFIGURATIONS
-  // {weights, bias, coupling}; the fields below follow from these by hand.
-  logic [18:0] config_word [3] = '{
-    {8'b1100_1010, 7'sd0,  4'd7},
-    {8'b0011_0110, 7'sd0,  4'd2},
-    {8'b1001_0111, -7'sd5, 4'd15}
-  };
+  `include "channel_patterns.svh"
 
-  // PATTERNS
-  // Every field lies at least 12 codes from threshold, the first leaves reset
-  // straight into code 120, and pattern 16 has field +12.
-  logic [1:0] pattern_config [PATTERNS] = '{
-    0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-    1, 1, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 2
-  };
+  // SEQUENCE EVENTS
+  // Configuration 1 puts one neighbour away from full agreement or full
+  // disagreement at a field of +12 or -12.
+  localparam int          SEQUENCE_CONFIG = 1;
+  localparam logic [7:0]  SPINS_HIGH = 8'b0010_0110;  // field +12, code 76
+  localparam logic [7:0]  SPINS_LOW  = 8'b1100_1011;  // field -12, code 52
 
-  logic [7:0] pattern_spins [PATTERNS] = '{
-    8'b11001010, 8'b00110101, 8'b11001011, 8'b00110111, 8'b11011000, 8'b00011101, 8'b10011011, 8'b00101001,
-    8'b11001010, 8'b01010001, 8'b01111010, 8'b10110101, 8'b11001000, 8'b00110101, 8'b11101110, 8'b10100101,
-    8'b00100110, 8'b11001011, 8'b00110110, 8'b11001001, 8'b00110111, 8'b11001000, 8'b00110110, 8'b11001001,
-    8'b10010111, 8'b01101000, 8'b10011010, 8'b10101010, 8'b11011111, 8'b01101101, 8'b00010111, 8'b01111000
-  };
+  int sequence_correct = 0;
+  int sequence_judged = 0;
+  int ladder_resets = 0;
 
-  int pattern_field [PATTERNS] = '{
-      56,  -56,   42,  -42,   28,  -28,   14,  -14,
-      56,  -14,   14,  -42,   42,  -56,   28,  -28,
-      12,  -12,   16,  -16,   12,  -12,   16,  -16,
-     115, -125,   25,  -35,   55,  -65,   85,  -95
-  };
+  always @(negedge dac_rst) ladder_resets++;
 
-  // EVALUATIONS
-  // The comparator decides while clk is low, with the cmp_en registered at the
-  // rising edge before.
-  int evaluations = 0;
+  function automatic logic [7:0] sequence_spins(input logic expected);
+    return expected ? SPINS_HIGH : SPINS_LOW;
+  endfunction
 
-  always @(negedge clk)
-    if (cmp_en === 1'b1) evaluations++;
-
-  // SEQUENCE
-  int correct = 0;
-
-  // New spins arrive with the first shifted bit, so no code is formed from
-  // the old configuration and the new neighbours.
-  task automatic load_config(input logic [18:0] word, input logic [7:0] next_spins);
-    for (int bit_index = 18; bit_index >= 0; bit_index--) begin
-      @(negedge clk);
-      cfg_shift = 1'b1;
-      cfg_in    = word[bit_index];
-      spins     = next_spins;
-    end
-    @(negedge clk);
-    cfg_shift = 1'b0;
-    cfg_in    = 1'b0;
-    #5;
-  endtask
-
-  // A pattern counts only if the comparator evaluated with cmp_en high after
-  // the code took it, at the first rising edge after the pattern was applied
-  // unless the code is already in place.
-  task automatic judge(input int index, input bit code_ready);
+  // Spins are applied at a falling edge and the code takes them at the next
+  // rising edge. The first pattern after an event must meet cmp_en rising on
+  // that edge, and every pattern needs an enabled evaluation before it is judged.
+  task automatic apply_and_judge(input string event_name, input int index, input logic expected,
+                                 input bit first_enabled);
     realtime applied;
     int marked;
-    logic expected, first_sample, second_sample;
+    bit timed;
+    logic first_sample, second_sample;
 
+    spins   = sequence_spins(expected);
     applied = $realtime;
-    if (!code_ready) @(posedge clk);
+    timed   = !first_enabled || cmp_en === 1'b0;
+    @(posedge clk);
+    #1;
+    if (first_enabled && cmp_en !== 1'b1) timed = 1'b0;
     marked = evaluations;
     #(JUDGE_NS - ($realtime - applied));
     first_sample = spin;
     #10;
     second_sample = spin;
-    expected = (pattern_field[index] > 0);
-    if (first_sample === expected && second_sample === expected && evaluations > marked) correct++;
-    $display("channel pattern %0d: field %0d, code %0d, spin %b then %b, expected %b, %0d evaluations",
-             index, pattern_field[index], code, first_sample, second_sample, expected, evaluations - marked);
+    sequence_judged++;
+    if (timed && first_sample === expected && second_sample === expected && evaluations > marked)
+      sequence_correct++;
+    $display("sequence %s pattern %0d: code %0d, spin %b then %b, expected %b, %0d evaluations",
+             event_name, index, code, first_sample, second_sample, expected, evaluations - marked);
+    if (!timed) $display("sequence %s pattern %0d: not applied on the first enabled cycle", event_name, index);
+  endtask
+
+  task automatic patterns_after(input string event_name, input logic first_expected);
+    apply_and_judge(event_name, 0, first_expected, 1'b1);
+    for (int index = 1; index < PATTERNS_PER_EVENT; index++) begin
+      #(HOLD_NS - JUDGE_NS - 10);
+      @(negedge clk);
+      apply_and_judge(event_name, index, first_expected ^ index[0], 1'b0);
+    end
+    #(HOLD_NS - JUDGE_NS - 10);
+  endtask
+
+  // Falling edge before the rising edge on which cmp_en comes back after settle
+  task automatic wait_hold_end;
+    @(negedge settle);
+    $display("sequence: spin %b as settle falls", spin);
+    repeat (dut.HOLD_CYCLES - 1) @(posedge clk);
+    @(negedge clk);
+    $display("sequence: spin %b at the end of the hold", spin);
+  endtask
+
+  task automatic noise_edge(input logic level, input string event_name);
+    spins = sequence_spins(!RELEASE_SIDE);
+    repeat (5) @(posedge clk);
+    @(negedge clk);
+    noise_en_in = level;
+    wait_hold_end();
+    patterns_after(event_name, RELEASE_SIDE);
   endtask
 
   initial begin
     rst_n = 1'b0;
-    #(RELEASE_NS);
+    spins = sequence_spins(!RELEASE_SIDE);
+    @(posedge release_in);
     @(negedge clk);
+    $display("sequence: spin %b as rst_n rises at %0t", spin, $realtime);
     rst_n = 1'b1;
-    repeat (SHIFT_WAIT) @(posedge clk);
 
-    // The first configuration is loaded during settle, so the channel leaves
-    // reset straight into code 120 and is first judged once cmp_en rises.
-    load_config(config_word[pattern_config[0]], pattern_spins[0]);
-    @(posedge cmp_en);
-    $display("cmp_en rises at %0t", $realtime);
-    judge(0, 1'b1);
+    // RESET AND CONFIGURATION
+    repeat (40) @(posedge clk);
+    load_config(SEQUENCE_CONFIG, sequence_spins(!RELEASE_SIDE));
+    wait_hold_end();
+    patterns_after("reset", RELEASE_SIDE);
 
-    // The rest are applied 5 ns after a clock edge, clear of the synapse's
-    // sampling edge.
-    #(HOLD_NS - JUDGE_NS - 10 + 5);
+    // NOISE ENABLE EDGES
+    noise_edge(1'b1, "noise on");
+    noise_edge(1'b0, "noise off");
 
-    for (int index = 1; index < PATTERNS; index++) begin
-      if (pattern_config[index] != pattern_config[index - 1])
-        load_config(config_word[pattern_config[index]], pattern_spins[index]);
-      else
-        spins = pattern_spins[index];
+    // CHANNEL PATTERNS BEFORE THE REFRESH
+    // The 24 patterns of configurations 0 and 2 fill the time up to the first
+    // refresh, and configuration 1 returns with the low spins for it.
+    @(negedge clk);
+    #5;
+    run_patterns(0, 15);
+    run_patterns(24, 31);
+    load_config(SEQUENCE_CONFIG, sequence_spins(!REFRESH_SIDE));
 
-      judge(index, 1'b0);
-      #(HOLD_NS - JUDGE_NS - 10);
-    end
+    // FIRST REFRESH
+    // cmp_en returns two rising edges after dac_rst falls. A refresh that came
+    // during the patterns above leaves the last four patterns unjudged.
+    if (ladder_resets == 1) begin
+      @(negedge dac_rst);
+      $display("sequence: spin %b as the refresh ends at %0t", spin, $realtime);
+      @(posedge clk);
+      @(negedge clk);
+      patterns_after("refresh", REFRESH_SIDE);
+    end else
+      $display("sequence: the refresh came before the channel patterns ended");
+
+    // CHANNEL PATTERNS AFTER THE REFRESH
+    @(negedge clk);
+    #5;
+    run_patterns(16, 23);
 
     $display("patterns_correct = %0d", correct);
+    $display("sequence_patterns_judged = %0d", sequence_judged);
+    $display("sequence_patterns_correct = %0d", sequence_correct);
   end
 
 endmodule

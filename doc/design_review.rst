@@ -48,8 +48,10 @@ First review
      - serious
      - The code is held at 64 from one cycle before dac_rst rises until one
        cycle after it falls. A refresh takes priority over the shift freeze.
-     - ``channel``: its first pattern leaves reset straight into code 120.
-       ``channel_sequence`` runs through the first refresh. ``synapse_bench``
+     - ``channel`` judges a pattern 12 LSB from threshold on the first
+       enabled cycle after reset and runs through the first refresh. The
+       first group of ``make channel`` leaves reset straight into code 120.
+       ``synapse_bench``
        shifts a configuration across a refresh at 9 offsets and checks code
        64 around every dac_rst, and the planted fault that gives the freeze
        priority over the refresh fails it.
@@ -60,9 +62,8 @@ First review
      - serious
      - Settle switches across Rf and Rin, raised by the synapse for 128 cycles
        after reset and after each noise_en edge, with cmp_en low.
-     - ``channel`` starts from a supply ramp at every corner.
-       ``channel_sequence`` toggles noise_en and applies patterns 12 LSB from
-       threshold after each edge.
+     - ``channel`` starts from a supply ramp at every corner, toggles
+       noise_en and applies patterns 12 LSB from threshold after each edge.
    * - R5
      - A NAND latch behind the output inverters sees both inputs low in every
        precharge, so the spin reads 1 for half of each cycle.
@@ -105,8 +106,7 @@ First review
        fifty times larger through the amplifier's noise gain.
      - serious
      - Two taps of the divider, vcm_dac and vcm_amp, decoupled apart.
-     - ``channel_sequence``, with vamp's move across the refresh as a
-       project row.
+     - ``channel``, with vamp's move across the refresh as a project row.
    * - R11
      - Midrail switches at vcm = 0.9 V have no overdrive at 1.62 V and
        slow-cold, so DAC reset and settle crawl.
@@ -202,7 +202,7 @@ the project.
        synapse keeps cmp_en low for 32 cycles (640 ns) after settle falls,
        against a worst recovery of 386 ns over the corners and crossings.
      - ``release`` at every corner, with the project row that vamp is back
-       within 1 LSB before cmp_en rises. ``channel_sequence`` applies a
+       within 1 LSB before cmp_en rises. ``channel`` applies a
        pattern on the wrong side on the first cycle with cmp_en high after
        reset, after each noise_en edge and after the refresh.
    * - L2
@@ -245,8 +245,8 @@ the project.
        run on transistors.
      - minor
      - A second channel run through the first refresh.
-     - ``channel_sequence`` at every corner, with vamp's move across the
-       refresh as a project row.
+     - ``channel`` at every corner, with vamp's move across the refresh as a
+       project row.
    * - L7
      - The bias starts only from a supply ramp, and a loop that collapses
        while the supply is up stays off.
@@ -280,7 +280,7 @@ Review of the plan for the remaining work
      - The channel testbenches start their patterns on the cycle on which
        cmp_en rises, and count a pattern wrong unless an evaluation with
        cmp_en high falls between applying and judging it.
-     - ``channel`` and ``channel_sequence``.
+     - ``channel``.
    * - P2
      - A model that takes its trip point from the chain sweep that its
        threshold row compares against can never fail that row.

@@ -370,8 +370,8 @@ Figures are from ``dac_hold``, extracted, at fast.
   the divider in microseconds, so code 64 read 0.615 V after the first reset
   and 0.723 V after the second. The bench now starts with dac_rst high, as the
   synapse's reset holds it, and the drift between refreshes is 0.10 LSB.
-  In operation rst_n is held low for at least 10 us, which covers the same
-  recovery.
+  In operation rst_n is held low for at least 4 us, which covers the same
+  recovery (see Channel runs).
 
 Channel runs
 ------------
@@ -392,6 +392,86 @@ Figures are from ``channel`` and ``channel_sequence`` at tt.
 - **Patterns on the sampling edge.** With patterns 250 ns apart and starting
   on a clock edge, every other pattern was applied on the edge at which the
   synapse samples the spins. They are now applied 5 ns off the edge.
+
+The items below are from ``signoff sim`` runs of ``channel`` and of the groups
+of ``make channel`` on 2026-12-21, with the five drawn blocks extracted, on a
+machine shared with other simulations.
+
+- **One power-up for both channel runs.** ``channel`` and
+  ``channel_sequence`` each ramped the supplies and held rst_n low for 10 us.
+  Together they simulated 56.4 us of channel and took 74 and 87 CPU-minutes
+  over the three corners in the last clean CI run. ``channel`` now runs the
+  sequence's events and the 32 patterns after one power-up. The first refresh
+  comes 1024 cycles after reset whatever the bench does, so the 24 patterns of
+  configurations 0 and 2 fill the 7.3 us between the patterns after the
+  noise_en falling edge and the refresh. Configuration 1, the sequence's own,
+  is then loaded with the low spins, and its eight patterns follow the four
+  after the refresh without another load. The first enabled cycle after
+  reset belongs to the sequence's +12 pattern, so no CI pattern leaves reset
+  straight into code 120 any more. The first group of ``make channel`` keeps
+  that case. With a 4 us hold the run is 28.75 us and took 1420, 1237 and
+  1306 CPU-seconds at tt, slow and fast, 66 CPU-minutes in all.
+- **Reset hold.** vcm_dac carries the ladder while reset holds dac_rst high
+  and is the last node to settle after the supplies ramp, with a time
+  constant of about 0.65 us at slow and 0.4 us at fast. The table gives its
+  distance from its final level against the time after the ramp ends, from a
+  copy of ``channel`` with more measurements and a 5 us hold. The bias is
+  within about 1 mV of its level 1 us after the ramp, and vcm_amp is settled
+  long before settle falls 2.7 us after release. The ladder is captured
+  0.09 us after release, so with a 4 us hold it is within 0.5 mV (0.07 LSB)
+  at slow, against 2.1 mV (0.3 LSB) with 3 us. We chose 4 us. Every row held
+  at 3 us (tt) and 5 us (slow, fast) as at 4 us.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - after the ramp (us)
+       - 1
+       - 2
+       - 2.5
+       - 3
+       - 3.5
+       - 4
+       - 5
+     * - slow (mV)
+       - 57.4
+       - 11.6
+       - 5.3
+       - 2.4
+       - 1.1
+       - 0.5
+       - 0.1
+     * - fast (mV)
+       - 19.0
+       - 1.7
+       - 0.5
+       - 0.15
+       - 0.05
+       - 0.01
+       - 0.0
+
+- **Ladder after reset.** With the hold long enough, the ladder captured as
+  reset ends still reads 0.75, 0.99 and 1.81 LSB (slow, tt, fast) below the
+  one captured at the first refresh, both read at code 64 8 ns after dac_rst
+  falls. A refresh raises dac_rst for two cycles, against microseconds
+  through reset, which is the likely difference. We have not isolated it.
+  Until the first refresh the trip point sits up to about two codes higher.
+- **Time step.** A 5 ns step limit instead of 2 ns saved nothing (1253
+  against 1247 CPU-seconds at tt with a 3 us hold), because the clock's
+  breakpoints set the step: 3197 time points for the first 77 cycles of a
+  group of ``make channel``. A clock from a smooth function with no
+  breakpoints needed 970 points and about a third less time, but stepped
+  across the clock edges (1.7 ns from 10 % to 90 % against 0.1 ns), so the
+  bench keeps the pulse.
+- **Main run in groups.** ``make channel`` runs the 32 patterns as eight
+  groups of four side by side, each from an operating point with the supplies
+  up and the synapse in reset, 4.4 us of channel each. d_cosim drives its
+  outputs only from the first time point on, so the operating point first saw
+  code 0 with dac_rst and settle low, and the ladder then shared charge with
+  vcm_dac. Current sources now hold code6, dac_rst and settle high through
+  the operating point and let go within 1 ns. vcm_dac just before the ladder
+  is captured is 0.62 mV above its operating point, where the comparator's
+  clocking is still absent.
 
 Model and synapse
 =================

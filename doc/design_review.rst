@@ -169,7 +169,7 @@ Second review
      - The settle pulse after reset can end before the bias has started,
        leaving Cin uncharged and the spin stuck at 1 for tens of microseconds.
      - serious
-     - rst_n must stay low for at least 10 us after vdda and the references
+     - rst_n must stay low for at least 4 us after vdda and the references
        are valid. The datasheet states it.
      - ``channel`` starts from 0 V with that minimum at every corner.
 

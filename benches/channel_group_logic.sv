@@ -1,4 +1,4 @@
-// Logic side of the main channel run: the synapse under test through one group of four neighbour patterns from reset, judged on the analog spin.
+// Logic side of the main channel run: the synapse through reset and one group of four neighbour patterns.
 `timescale 1ns / 1ps
 
 module channel_group_logic (

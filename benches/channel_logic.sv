@@ -1,4 +1,4 @@
-// Logic side of the channel testbench: the synapse under test, through reset, both noise_en edges, the first refresh and 32 neighbour patterns, judged on the analog spin.
+// Logic side of the channel testbench: the synapse through reset, both noise_en edges, the first refresh and 32 neighbour patterns.
 `timescale 1ns / 1ps
 
 module channel_logic #(

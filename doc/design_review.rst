@@ -463,3 +463,79 @@ Review of the plan for drawn blocks and modes
      - Removed with the wire estimates. The extracted bottom plate is 0.50 pF
        to vss.
      - LVS of the amplifier.
+
+Review of the drawn noise path and comparator
+---------------------------------------------
+
+The landing that drew the noise source, the follower, the amplifier and the
+comparator was reviewed by reading every changed file, by a clean CI run on an
+8-core 2.0 GHz Xeon with an empty HOME, and by a rerun of ``release`` at slow
+with vamp written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - CI took 67.3 minutes and 436.3 CPU-minutes on the 2.0 GHz machine, so
+       a 2-core machine would pass CI's 120-minute limit by far. The
+       threshold runs, the two whole-channel runs and the DAC runs took most
+       of it.
+     - serious
+     - The 32 channel patterns run after the channel sequence's power-up in
+       one bench, with rst_n held 4 us instead of 10 us. The threshold bench
+       holds its 0.05 ns step only through each decision and each falling
+       dac_rst edge, with one evaluation per code over codes 60 to 68. The
+       DAC bench steps at most 0.5 ns, the distortion bench runs one
+       transient instead of three, and the release bench starts 200 ns before
+       its edge. Every row, corner, seed and fault is kept.
+     - The CPU line of the README, from clean CI runs before and after on
+       the same machine.
+   * - U2
+     - At slow, vamp is still 0.9 LSB off its level when cmp_en returns
+       640 ns after settle falls, and the release row measures where that
+       slow tail crosses 1 LSB, so its figure is ill-conditioned.
+     - serious
+     - Both settle shunt paths are about five times higher in resistance,
+       with switches and dummies five times smaller and the 50:1 ratio kept,
+       so the charge left on Cin shrinks with them. The tail is now within
+       0.14 LSB at every corner and crossing.
+     - ``release`` at every corner and at fast with 1.62 V, which prints the
+       tail 640 ns after the edge, held to 0.5 LSB by the rows release_tail
+       and release_tail_low_supply.
+   * - U3
+     - The flow's setup slack is 0.29 ns with the comparator's resolve time
+       in the spins' input delay, and anything added on the spins' path or
+       on inn eats it.
+     - minor
+     - The flow is run again whenever the comparator or the spins' path
+       changes, with its input delay and the resolve row moved together.
+     - ``synapse_flow`` and ``comparator_resolve_10uv``. The deterministic
+       mode's route on inn is checked by the flow run that comes with it.
+   * - U4
+     - The noise source's layout holds an empty region left when the replica
+       was cut to 24 copies.
+     - minor
+     - The source is compacted when it is next redrawn, for twice the
+       decorrelation rate.
+     - The noise source's configuration at that redraw.
+   * - U5
+     - The DAC step at fast is 0.47 % above its floor, so anything added on
+       inp takes it away.
+     - minor
+     - Nothing goes in series with inp: the deterministic mode switches the
+       vamp side.
+     - ``dac_step`` at fast, run again with the modes.
+   * - U6
+     - ``make channel`` ran about 25 minutes on a fresh clone and printed
+       nothing until the end.
+     - serious
+     - The 32 patterns run as eight groups of four side by side, each from
+       an operating point with the supplies up and the synapse in reset, and
+       each group prints its spins as it ends.
+     - ``make channel`` on a fresh clone, timed in the README.

@@ -775,3 +775,36 @@ settings.
   1703 CPU-seconds, 81 a run. Side by side at tt the old and new decks took
   339 and 94 CPU-seconds, for 64.0 and 16.7 thousand Newton iterations over
   22.1 and 4.9 thousand time points.
+
+CI time on the 2.0 GHz machine
+------------------------------
+
+Figures are from ``signoff sim`` runs of single benches on the extracted
+blocks, on a machine shared with other simulations, and from clean runs of
+``.ci/run`` on an 8-core Intel Xeon at 2.0 GHz with an empty HOME.
+
+- **CI over its limits.** A clean run took 67.3 minutes and 436.3 CPU-minutes
+  on this machine, against 144 to 195 on a faster one, so a 2-core machine
+  would need over three hours. Rerun on the same tree while other
+  simulations shared the machine, it ended SIGNOFF FAIL after 101.8 minutes,
+  because the ``channel`` and ``channel_sequence`` runs at tt passed
+  signoff's 30-minute limit. Its sum was 371.3 CPU-minutes with those two
+  runs cut short. The merged ``channel`` bench now allows 60 minutes a run.
+- **DAC bench at 0.5 ns.** At 0.5 ns instead of 0.2 ns the INL moved by
+  0.002, 0.006 and 0.002 LSB and the step by 0.001, 0.001 and 0.002 mV at tt,
+  slow and fast, and a run took 22.9 instead of 35.4 CPU-seconds at fast. At
+  1 ns it took 19.6 CPU-seconds and the INL moved by 0.006 LSB at fast, so
+  0.5 ns was kept.
+- **THD in one transient.** The bench ran a 6 us release transient, which no
+  row read, and two 20 us transients, the first to correct the drive. The
+  drive now aims at 309 mVpp from the AC gain, which missed the large-signal
+  swing by about 1.5 % at slow, and one 20 us transient gave 307 to 308 mVpp
+  and -79.7, -80.4 and -79.0 dB at tt, slow and fast, against -79.8, -80.5
+  and -79.1 dB at 303 mVpp before (first drawn amplifier). A 12 us
+  transient read the release's tail into the harmonics at slow (-70.4 dB),
+  so the run keeps its 20 us.
+- **Release edge 200 ns in.** The operating point is taken with settle high,
+  so the edge moved from 0.5 us to 0.2 us and the run ends 1 us after it.
+  The figures at 0.05 ns are those of the longer run. At 0.2 ns steps the
+  tail moved by up to 0.045 LSB (tt at 1.62 V) and the recovery by up to
+  7 ns, so the step stays at 0.05 ns.

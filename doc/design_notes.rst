@@ -783,9 +783,10 @@ Figures are from ``signoff sim`` runs of single benches on the extracted
 blocks, on a machine shared with other simulations, and from clean runs of
 ``.ci/run`` on an 8-core Intel Xeon at 2.0 GHz with an empty HOME.
 
-- **CI over its limits.** A clean run took 67.3 minutes and 436.3 CPU-minutes
-  on this machine, against 144 to 195 on a faster one, so a 2-core machine
-  would need over three hours. Rerun on the same tree while other
+- **CI over its limits.** The design review's clean run took 67.3 minutes
+  and 436.3 CPU-minutes on an 8-core 2.0 GHz Xeon of this kind, against 144
+  to 195 CPU-minutes on a faster one, so a 2-core machine would need over
+  three hours. Rerun here on the same tree while other
   simulations shared the machine, it ended SIGNOFF FAIL after 101.8 minutes,
   because the ``channel`` and ``channel_sequence`` runs at tt passed
   signoff's 30-minute limit. Its sum was 371.3 CPU-minutes with those two

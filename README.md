@@ -128,7 +128,7 @@ The project needs the `signoff` command installed on the machine. It is the proj
 On a fresh machine, from the repository's root:
 
 ```
-make channel    # set-up, then the whole channel at tt, printing every pattern's spin
+make channel    # set-up, then the whole channel at tt in eight groups side by side, printing every pattern's spin
 make test       # set-up, then the unit tests and signoff run on every configuration, printing signoff/pending
 ```
 

@@ -410,7 +410,11 @@ machine shared with other simulations.
   reset belongs to the sequence's +12 pattern, so no CI pattern leaves reset
   straight into code 120 any more. The first group of ``make channel`` keeps
   that case. With a 4 us hold the run is 28.75 us and took 1420, 1237 and
-  1306 CPU-seconds at tt, slow and fast, 66 CPU-minutes in all.
+  1306 CPU-seconds at tt, slow and fast, 66 CPU-minutes in all. On a nearly
+  idle machine it took 1229 CPU-seconds at tt, against 996 and 1315 for the
+  two runs that it replaces (53 %). A microsecond costs the same in all
+  three, so the first refresh, 20.5 us after release, keeps the run above
+  about 47 % of the two with any arrangement of the patterns.
 - **Reset hold.** vcm_dac carries the ladder while reset holds dac_rst high
   and is the last node to settle after the supplies ramp, with a time
   constant of about 0.65 us at slow and 0.4 us at fast. The table gives its

@@ -423,8 +423,10 @@ machine shared with other simulations.
   within about 1 mV of its level 1 us after the ramp, and vcm_amp is settled
   long before settle falls 2.7 us after release. The ladder is captured
   0.09 us after release, so with a 4 us hold it is within 0.5 mV (0.07 LSB)
-  at slow, against 2.1 mV (0.3 LSB) with 3 us. We chose 4 us. Every row held
-  at 3 us (tt) and 5 us (slow, fast) as at 4 us.
+  at slow, against 2.1 mV (0.3 LSB) with 3 us. ``channel`` at slow agrees:
+  the ladder after reset read 0.97 LSB below the refresh's with a 3 us hold
+  and 0.75 LSB with 4 us. We chose 4 us. Every row held at 3 us (tt, slow)
+  and 5 us (slow, fast) as at 4 us.
 
   .. list-table::
      :header-rows: 1

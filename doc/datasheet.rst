@@ -256,10 +256,11 @@ Use rules
 - rst_n must stay low for at least 4 us after vdda, vdd and the references
   are valid. The bias settles within about 1.5 us, and vcm_dac, which carries
   the ladder through reset, comes within 0.5 mV of its level at slow by then,
-  so the ladder is captured within 0.1 LSB of where a longer hold leaves it.
-  The bias starts only from a supply ramp (ramps from 2 us to 1 ms were run at
-  slow and fast). A bias loop that collapses while the supply is up stays off
-  until the supply is cycled, and a reset must follow a trim change.
+  so the ladder is captured within 0.1 LSB of where a longer hold leaves it
+  (``channel`` at slow and fast, five blocks extracted). The bias starts
+  only from a supply ramp (ramps from 2 us to 1 ms were run at slow and
+  fast). A bias loop that collapses while the supply is up stays off until
+  the supply is cycled, and a reset must follow a trim change.
 - Until the first refresh, 1024 cycles after reset, the ladder sits 0.75,
   0.99 and 1.81 LSB lower than after a refresh at slow, tt and fast, so the
   trip point is up to about two codes higher (``channel``, five blocks

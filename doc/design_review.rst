@@ -51,10 +51,9 @@ First review
      - ``channel`` judges a pattern 12 LSB from threshold on the first
        enabled cycle after reset and runs through the first refresh. The
        first group of ``make channel`` leaves reset straight into code 120.
-       ``synapse_bench``
-       shifts a configuration across a refresh at 9 offsets and checks code
-       64 around every dac_rst, and the planted fault that gives the freeze
-       priority over the refresh fails it.
+       ``synapse_bench`` shifts a configuration across a refresh at 9
+       offsets and checks code 64 around every dac_rst, and the planted
+       fault that gives the freeze priority over the refresh fails it.
    * - R4
      - DC steps at the AC-coupled amplifier blind the channel. A noise_en step
        clips vamp for about 11 us, and power-up charges Cin through Rf for

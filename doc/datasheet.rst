@@ -18,7 +18,7 @@ code moves vdac by about 6.4 mV, so
     P(spin = 1) = Phi((code - c0) / s),  s = sigma_noise / LSB = 4.2 to 4.8 codes,
 
 where c0 is the trip code (about 64) and Phi the normal distribution. The span
-from 16 % to 84 % of spins at 1 is 8.3 to 9.6 codes.
+from 16 % to 84 % of spins at 1 is 8.3 to 9.5 codes.
 
 The buffer is the block that sets this channel apart. A plain source
 follower's output impedance climbs with frequency and its current moves with
@@ -261,6 +261,11 @@ Use rules
   only from a supply ramp (ramps from 2 us to 1 ms were run at slow and
   fast). A bias loop that collapses while the supply is up stays off until
   the supply is cycled, and a reset must follow a trim change.
+- Settle is high through reset and for 128 cycles after it, and Cin
+  recharges from the amplifier's output through the settle shunts while it
+  is. From a fully discharged Cin that takes about 5.5 us (a design-time
+  transient), so the 4 us hold is also what lets a power-up finish charging
+  Cin. A wake from any state that discharges Cin needs the same time.
 - Until the first refresh, 1024 cycles after reset, the ladder sits 0.75,
   0.99 and 1.81 LSB lower than after a refresh at slow, tt and fast, so the
   trip point is up to about two codes higher (``channel``, five blocks
@@ -297,23 +302,23 @@ Sigmoid
      - slow
      - fast
    * - trip code, model (block runs)
-     - 63.81
-     - 62.67
-     - 64.47
+     - 63.69
+     - 62.66
+     - 64.45
    * - trip code, whole chain on transistors
-     - 64.06
-     - 62.94
-     - 64.69
+     - 63.94
+     - 62.81
+     - 64.68
    * - width, 16 % to 84 % of spins at 1 (codes)
-     - 9.1
+     - 9.0
      - 8.3
-     - 9.6
+     - 9.5
 
 The model's trip code follows from block runs at the corner: the DAC's level
 for every code after a refresh with its comparator clocking, the amplifier's
 quiescent output, and the comparator's trip point with the DAC on one input
 and the amplifier's output impedance on the other. The whole chain's trip code
-is swept in the same run, and the two agree within 0.3 LSB. Both use the
+is swept in the same run, and the two agree within 0.25 LSB. Both use the
 five drawn blocks from their extracted layouts.
 
 Noise
@@ -322,10 +327,10 @@ Noise
 .. image:: noise_spectrum.png
    :alt: Output noise density of the chain at tt, slow and fast, .noise estimate
 
-The output noise is 29.8, 27.3 and 31.5 mV rms from 10 kHz to 100 MHz at tt,
+The output noise is 29.5, 27.1 and 31.2 mV rms from 10 kHz to 100 MHz at tt,
 slow and fast (.noise estimate, five blocks extracted). Its band runs from 71,
 56 and 89 kHz, set by the AC coupling, to 3.5, 2.5 and 5.3 MHz at -3 dB
-(``model`` runs). With noise_en low the output noise is still 11.3, 10.4 and
+(``model`` runs of ``make datasheet`` with the first drawn amplifier). With noise_en low the output noise is still 11.3, 10.4 and
 12.1 mV rms (``noise``), from the amplifier's own noise and from the replica
 stack, which at 24 copies lowers the source's density about fivefold. On the
 schematics (``make noise-shares``, which reads each device's noise by name)
@@ -356,22 +361,22 @@ blocks of the record, divided by the square root of ten.
    * - K (1/s)
      - 2.14e7
      - 1.55e7
-     - 2.97e7
+     - 2.98e7
    * - statistical uncertainty of K, one sigma (1/s)
-     - 2.3e5
-     - 1.8e5
-     - 1.8e5
+     - 2.2e5
+     - 1.9e5
+     - 1.7e5
    * - A
-     - 0.503
-     - 0.503
+     - 0.502
+     - 0.502
      - 0.501
 
-At slow, K is 1.55e7 against the stretch figure of 1.5e7, a margin of 3.5 %,
-or about 3 sigma of the record. K at slow is set by the upper edge of the
+At slow, K is 1.55e7 against the stretch figure of 1.5e7, a margin of 3.1 %,
+or about 2.5 sigma of the record. K at slow is set by the upper edge of the
 noise band, 2.5 MHz. The diode stack runs at 37 nA at slow, where its
 small-signal resistance (2.5 Mohm) and the 18.4 fF of noise_out, the
-follower's input included, put a pole at 3.45 MHz (``source_pole``, extracted),
-and that pole and the amplifier's own 3.98 MHz together set the edge. More
+follower's input included, put a pole at 3.43 MHz (``source_pole``, extracted),
+and that pole and the amplifier's own 3.82 MHz together set the edge. More
 sink current or less capacitance on noise_out would raise K. The measured y dips about 0.01 under its plateau between 150
 and 400 ns, which the single exponential leaves out. The AC coupling's low
 corner makes the noise slightly anticorrelated at those lags.
@@ -490,13 +495,13 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - vamp's move across a refresh (LSB)
      - under 1
-     - 0.021
+     - 0.020
      - 0.012
-     - 0.017
+     - 0.015
      - five blocks extracted
    * - power (mW)
      - at most 1.5
-     - 0.295
+     - 0.294
      - \-
      - \-
      - five blocks extracted
@@ -508,63 +513,63 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - buffer phase margin (deg)
      - at least 45
-     - 75.8
-     - 72.8
-     - 82.1
+     - 80.0
+     - 76.7
+     - 86.3
      - five blocks extracted
    * - amplifier gain (dB)
      - 33 to 35
-     - 34.12
-     - 34.17
-     - 34.06
+     - 34.11
+     - 34.16
+     - 34.04
      - five blocks extracted
    * - amplifier bandwidth (MHz)
      - at least 1.5
-     - 5.57
-     - 3.98
-     - 8.02
+     - 5.39
+     - 3.82
+     - 7.90
      - five blocks extracted
    * - amplifier phase margin, settle low and high (deg)
      - at least 45
-     - 67.4
-     - 62.2
-     - 65.6
+     - 70.0
+     - 71.2
+     - 68.6
      - five blocks extracted
    * - amplifier gain margin, settle low and high (dB)
      - at least 10
-     - 13.3
-     - 18.9
-     - 14.3
+     - 18.8
+     - 19.1
+     - 18.7
      - five blocks extracted
    * - THD at 300 mVpp, 500 kHz (dB)
      - at most -40 (stretch -50)
-     - -79.8
-     - -80.5
+     - -79.9
+     - -80.8
      - -79.1
      - five blocks extracted
    * - swing in the THD bench (mVpp)
      - at least 300
-     - 303
-     - 303
-     - 303
+     - 308
+     - 307
+     - 308
      - five blocks extracted
    * - output noise, 10 kHz to 100 MHz (mV rms)
      - 10 to 40
-     - 29.8
-     - 27.3
-     - 31.5
+     - 29.5
+     - 27.1
+     - 31.2
      - .noise estimate, five blocks extracted
    * - DAC INL, 20 seeds (LSB)
      - at most 1.0
+     - 0.24
      - 0.23
-     - 0.22
-     - 0.44
+     - 0.45
      - five blocks extracted
    * - DAC step (mV)
      - 6.33 to 7.73
      - 6.43
      - 6.48
-     - 6.36
+     - 6.37
      - five blocks extracted
    * - DAC drift between refreshes (LSB)
      - under 1
@@ -586,21 +591,33 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - settle release, back within 1 LSB (ns)
      - at most 640
-     - 212
-     - 454
-     - 59
+     - 55
+     - 96
+     - 64
      - five blocks extracted
    * - settle release at fast and 1.62 V (ns)
      - at most 640
      - \-
      - \-
-     - 387
+     - 57
+     - five blocks extracted
+   * - release tail when cmp_en returns, 640 ns after settle falls (LSB)
+     - within 0.5
+     - -0.10
+     - -0.13
+     - +0.09
+     - five blocks extracted
+   * - release tail at fast and 1.62 V (LSB)
+     - within 0.5
+     - \-
+     - \-
+     - -0.13
      - five blocks extracted
    * - trip code after a refresh
      - 62 to 66
-     - 64.06
-     - 62.94
-     - 64.69
+     - 63.94
+     - 62.81
+     - 64.68
      - five blocks extracted
    * - trip code reversals
      - 0
@@ -610,21 +627,21 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - trip code spread, 20 seeds (sigma, codes)
      - at most 1.5
-     - 1.11
+     - 1.36
      - \-
      - \-
      - five blocks extracted
    * - model threshold against the chain (LSB)
      - at most 1.0
-     - 0.25
-     - 0.26
-     - 0.22
+     - 0.24
+     - 0.15
+     - 0.23
      - model and five blocks extracted
    * - decorrelation rate K (1/s)
      - at least 6e6 at slow (stretch 1.5e7)
      - 2.14e7
      - 1.55e7
-     - 2.97e7
+     - 2.98e7
      - model, from five blocks extracted
    * - synapse testbench errors, codes checked
      - 0, at least 1000
@@ -684,7 +701,7 @@ layout.
      - 1.93 dB at fast (0.39 dB without)
    * - the first Miller capacitor drawn 96 um wide instead of 9.6 um
      - decorrelation
-     - K = 3.1e6 1/s at slow (1.55e7 without)
+     - K = 3.2e6 1/s at slow (1.55e7 without)
    * - the comparator's dinp bar drawn on to the cell's edge while dinn's keeps
        its length
      - comparator_offset
@@ -700,12 +717,15 @@ The crossing of slow transistors with low passives cannot be set as a row,
 because a row's conditions cannot move the resistor and MIM corners. It is
 kept by a ``signoff sim`` run of ``release`` at that crossing (``make
 crossings`` holds the corner), and listed in ``signoff/pending``. With the five
-drawn blocks extracted the recovery there is 501 ns, within the 640 ns hold
-(386 ns on the schematics). Every other crossing of the specification's
+drawn blocks extracted and the resized settle shunts the recovery there is
+58 ns and the tail at the end of the hold -0.13 LSB (a ``signoff sim`` run),
+against 501 ns with the first drawn amplifier and 386 ns on the schematics. Every other crossing of the specification's
 ranges is recorded in ``doc/crossings.rst``, from runs on the schematics before
 the noise path and the comparator were drawn. The crossings have not been run
 again on the drawn blocks.
 
 The plots on this page are drawn by ``make datasheet`` (``doc/plots.py``) from
-runs of ``model``, ``amp`` and ``dac`` (without mismatch) at the three corners
-on the same tree as the CI run, and are committed with their generator.
+runs of ``model``, ``amp`` and ``dac`` (without mismatch) at the three corners,
+and are committed with their generator. They were drawn on the previous
+revision, with the first drawn amplifier, and have not been drawn again since
+its settle shunts were resized (its band at slow moved from 3.98 to 3.82 MHz).

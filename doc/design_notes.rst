@@ -253,9 +253,11 @@ Figures are from ``release``, ``amp_thd`` and a design-time variant of
   through the Rf shunt instead. From a discharged Cin, vamp came back within
   0.5 LSB 5.5, 5.1 and 5.4 us after settle rose, against 2.0, 2.5 and 1.8 us
   before (a design-time transient, amplifier extracted, not kept). Settle is
-  high through reset as well, and the channel testbenches hold reset for
-  10 us, so Cin is charged before cmp_en first rises. A power-up reset
-  shorter than about 3 us would no longer cover it. A noise_en edge moves
+  high through reset as well. With rst_n held 4 us after the ramp, settle is
+  high for about 7.6 us from the start of the ramp, and in the merged
+  ``channel`` run vamp at the first evaluation after reset was within 0.11 LSB
+  of its level after the noise_en falling edge at every corner. A power-up
+  reset much shorter than 4 us would no longer cover it. A noise_en edge moves
   buffer_out by about 15 mV for a few hundred nanoseconds, and vamp was
   within 0.001 LSB at the end of the 128 cycles at slow.
 - **Loop and band.** The shunt_i junctions no longer load the summing node

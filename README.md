@@ -20,35 +20,37 @@ Every block is a hand-written transistor circuit. The DAC, the noise source, the
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone (2026-12-21, 26.9 minutes) with an empty HOME and PATH limited to the system's directories, which runs `signoff run` on every configuration in `signoff/`. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
+All figures below are from one run of `.ci/run` on a clean clone of the commit that changed the benches last (2026-12-21, 28.8 minutes on an 8-core Intel Xeon at 2.0 GHz) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`. All six configurations ended SIGNOFF PASS. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
 | channel patterns correct (noise off, 12 LSB from threshold) | 32 of 32 | 32 | every corner | five blocks extracted |
-| channel sequence patterns correct (after reset, both noise_en edges and the first refresh) | 16 of 16 | 16 | every corner | five blocks extracted |
-| vamp's move across a refresh | under 1 LSB | 0.021 LSB | tt | five blocks extracted |
-| power at tt | at most 1.5 mW | 0.295 mW | tt | five blocks extracted |
+| channel sequence patterns correct (after reset, both noise_en edges and the first refresh, in the same run) | 16 of 16 | 16 | every corner | five blocks extracted |
+| vamp's move across a refresh | under 1 LSB | 0.020 LSB | tt | five blocks extracted |
+| power at tt | at most 1.5 mW | 0.294 mW | tt | five blocks extracted |
 | buffer gain error, 100 kHz to 10 MHz | at most 1.0 dB | 0.39 dB | fast | five blocks extracted |
 | buffer gain error, follower alone drawn | at most 1.0 dB | 0.40 dB | fast | follower extracted |
-| buffer phase margin | at least 45 deg | 72.8 deg | slow | five blocks extracted |
-| amplifier peak gain | 33 to 35 dB | 34.06 to 34.17 dB | fast, slow | five blocks extracted |
-| amplifier bandwidth | at least 1.5 MHz | 3.98 MHz | slow | five blocks extracted |
-| amplifier bandwidth, amplifier alone drawn | at least 1.5 MHz | 3.98 MHz | slow | amplifier extracted |
-| amplifier phase margin, settle low and high | at least 45 deg | 62.2 deg | slow | five blocks extracted |
-| amplifier gain margin, settle low and high | at least 10 dB | 13.3 dB | tt | five blocks extracted |
+| buffer phase margin | at least 45 deg | 76.7 deg | slow | five blocks extracted |
+| amplifier peak gain | 33 to 35 dB | 34.04 to 34.16 dB | fast, slow | five blocks extracted |
+| amplifier bandwidth | at least 1.5 MHz | 3.82 MHz | slow | five blocks extracted |
+| amplifier bandwidth, amplifier alone drawn | at least 1.5 MHz | 3.82 MHz | slow | amplifier extracted |
+| amplifier phase margin, settle low and high | at least 45 deg | 68.6 deg | fast | five blocks extracted |
+| amplifier gain margin, settle low and high | at least 10 dB | 18.7 dB | fast | five blocks extracted |
 | THD at 300 mVpp and 500 kHz | at most -40 dB (stretch -50) | -79.1 dB | fast | five blocks extracted |
-| output swing in the THD bench | at least 300 mVpp | 303 mVpp | every corner | five blocks extracted |
-| output noise, 10 kHz to 100 MHz (.noise estimate) | 10 to 40 mV rms | 27.3 to 31.5 mV | slow, fast | five blocks extracted |
-| settle release, back within 1 LSB | at most 640 ns (the cmp_en hold) | 454 ns | slow | five blocks extracted |
-| settle release at fast and 1.62 V (a crossing) | at most 640 ns | 387 ns | fast, 1.62 V | five blocks extracted |
-| trip point after a refresh | code 62 to 66 | 62.94 to 64.69 | slow, fast | five blocks extracted |
-| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.11 codes | tt | five blocks extracted |
-| model threshold against the chain's trip point | at most 1.0 LSB | 0.26 LSB | slow | model and five blocks extracted |
+| output swing in the THD bench | at least 300 mVpp | 307 mVpp | slow | five blocks extracted |
+| output noise, 10 kHz to 100 MHz (.noise estimate) | 10 to 40 mV rms | 27.1 to 31.2 mV | slow, fast | five blocks extracted |
+| settle release, back within 1 LSB | at most 640 ns (the cmp_en hold) | 96 ns | slow | five blocks extracted |
+| settle release at fast and 1.62 V (a crossing) | at most 640 ns | 57 ns | fast, 1.62 V | five blocks extracted |
+| release tail when cmp_en returns, 640 ns after settle falls | within 0.5 LSB | -0.13 LSB | slow | five blocks extracted |
+| release tail at fast and 1.62 V (a crossing) | within 0.5 LSB | -0.13 LSB | fast, 1.62 V | five blocks extracted |
+| trip point after a refresh | code 62 to 66 | 62.81 to 64.68 | slow, fast | five blocks extracted |
+| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.36 codes | tt | five blocks extracted |
+| model threshold against the chain's trip point | at most 1.0 LSB | 0.24 LSB | tt | model and five blocks extracted |
 | decorrelation rate K | at least 6e6 1/s at slow (stretch 1.5e7) | 1.55e7 1/s | slow | model, from five blocks extracted |
-| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.44 LSB | fast | five blocks extracted |
-| DAC step | 6.33 to 7.73 mV | 6.36 mV | fast | five blocks extracted |
+| DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.45 LSB | fast | five blocks extracted |
+| DAC step | 6.33 to 7.73 mV | 6.37 mV | fast | five blocks extracted |
 | DAC drift between refreshes at code 64 | under 1 LSB | 0.54 LSB | fast | five blocks extracted |
-| noise_out's pole, with the follower's input | at least 2.9 MHz | 3.45 MHz | slow | source and follower extracted |
+| noise_out's pole, with the follower's input | at least 2.9 MHz | 3.43 MHz | slow | source and follower extracted |
 | comparator offset without mismatch | within 1 mV | 0.31 mV | fast | comparator extracted |
 | comparator resolve time at 10 uV overdrive | at most 2.8 ns, the synapse's timed budget | 2.67 ns | slow | comparator extracted |
 | comparator wiring on inp beyond the gates | at most 3 fF | 1.47 fF | | comparator extracted |
@@ -60,11 +62,38 @@ All figures below are from one run of `.ci/run` on a clean clone (2026-12-21, 26
 | setup and hold slack after routing, 5 % derate | at least 0 ns | 0.29 ns setup, 0.13 ns hold | slow, fast | routed netlist |
 | route violations | 0 | 0 | | routed netlist |
 
-The comparator's mismatch spread over 20 seeds is 5.65 mV sigma against a stretch figure of 6.4 mV, and its 10 uV decision takes 1.57 ns at tt and 1.15 ns at fast. The model's trip code is 63.81, 62.67 and 64.47 at tt, slow and fast, against 64.06, 62.94 and 64.69 for the whole chain. K is 2.14e7, 1.55e7 and 2.97e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.5 %. The sigmoid spans 8.3 to 9.6 codes from 16 % to 84 % of spins at 1.
+The comparator's mismatch spread over 20 seeds is 5.65 mV sigma against a stretch figure of 6.4 mV. The model's trip code is 63.69, 62.66 and 64.45 at tt, slow and fast, against 63.94, 62.81 and 64.68 for the whole chain. K is 2.14e7, 1.55e7 and 2.98e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.1 %. The sigmoid spans 8.3 to 9.5 codes from 16 % to 84 % of spins at 1.
+
+### Before and after this revision
+
+This revision cut CI's cost and took down the settle release's tail. The before figures are from the last clean CI run of the previous revision (26.9 minutes, on a faster machine), the after figures from the run above. Both are the worst of tt, slow and fast unless a corner is named. Every other row gave the same figure in both runs: the channel's 32 of 32 and the sequence's 16 of 16 patterns, the comparator's rows, the bias start-up, DRC and LVS, and the synapse's bench, reset test, slack and routing.
+
+| row | before | after | why it moved |
+|---|---|---|---|
+| vamp's move across a refresh (LSB) | 0.021 | 0.020 | the merged channel run, with the resized settle shunts |
+| power at tt (mW) | 0.295 | 0.294 | averaged over other patterns, in the merged channel run |
+| buffer gain error (dB) | 0.39 | 0.39 | |
+| buffer phase margin (deg) | 72.8 | 76.7 | it moved with the resized settle devices behind Cin, the only change in its load; not separated further |
+| amplifier bandwidth (MHz) | 3.98 | 3.82 | the Rin shunt's junctions no longer load the summing node through 490 ohm |
+| amplifier phase margin (deg) | 62.2 | 68.6 | as above, and the settle state's Cin zero now sits below the crossing |
+| amplifier gain margin (dB) | 13.3 | 18.7 | as above |
+| THD (dB), swing (mVpp) | -79.1, 303 | -79.1, 307 | one transient with the drive aimed at 309 mVpp instead of a corrected second run |
+| output noise (mV rms) | 27.3 to 31.5 | 27.1 to 31.2 | with the amplifier's band |
+| settle release (ns) | 454 | 96 | the settle shunts' charge is a fifth of what it was |
+| settle release at fast and 1.62 V (ns) | 387 | 57 | as above |
+| release tail when cmp_en returns (LSB) | -0.90 (slow) | -0.13 | as above; a new row |
+| trip point (code) | 62.94 to 64.69 | 62.81 to 64.68 | the threshold bench now meets its half-step rule at fast; the resized amplifier moved every corner down one fine stair (0.125 code) |
+| trip point spread (codes) | 1.11 | 1.36 | extraction renumbers devices, so the resized amplifier changed which mismatch draw each device takes and the 20 seeds are a new sample; a sigma from 20 samples has a standard error of about 16 % |
+| model threshold (LSB) | 0.26 | 0.24 | the chain's trip point moved |
+| K at slow (1/s) | 1.55e7 | 1.55e7 (1.5465e7 against 1.5522e7) | with the amplifier's band |
+| DAC INL (LSB) | 0.44 | 0.45 | the bench steps at most 0.5 ns instead of 0.2 ns |
+| DAC step at fast (mV) | 6.36 | 6.37 | as above |
+| DAC drift (LSB) | 0.54 | 0.54 | |
+| noise_out's pole at slow (MHz) | 3.45 | 3.43 | its bench loads the follower with the resized amplifier |
 
 ### Before and after drawing
 
-The schematic figures are from the last CI run before the noise path and the comparator were drawn, with only the DAC extracted and wire estimates on every other block. The drawn figures are from the run above, with all five blocks extracted. Both are tt / slow / fast.
+The schematic figures are from the last CI run before the noise path and the comparator were drawn, with only the DAC extracted and wire estimates on every other block. The drawn figures are from the last CI run of the previous revision, with all five blocks extracted and the first drawn amplifier. Both are tt / slow / fast.
 
 | figure | schematic | drawn |
 |---|---|---|

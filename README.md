@@ -117,14 +117,22 @@ The drawn figures include three design changes made after layout, each recorded 
 | planted slip | caught by | figure with the slip |
 |---|---|---|
 | the follower's input pair drawn with its well on vdda, and its bulk on vdda in the netlist | buffer_gain | 1.93 dB at fast |
-| the first Miller capacitor drawn 96 um wide instead of 9.6 um, in the layout and the netlist | decorrelation | 3.1e6 1/s at slow |
+| the first Miller capacitor drawn 96 um wide instead of 9.6 um, in the layout and the netlist | decorrelation | 3.2e6 1/s at slow |
 | the comparator's dinp bar drawn on to the cell's edge, dinn's not | comparator_offset | 4.11 mV at fast |
 | one DAC unit without its top-plate via | LVS of the DAC | 15 MIM devices in the layout, 14 in the schematic |
 | the code register giving the shift freeze priority over a refresh | synapse_bench | 120 errors |
 
 ### CI time
 
-The configurations run side by side. The whole CI run took 26.9 minutes on 8 cores, and the sum of the configurations' run times was 185.3 CPU-minutes: 167.5 for the channel configuration, 9.8 for the DAC's, 6.8 for the comparator's and 1.2 for the other three together. That is under the 200 CPU-minutes budgeted so that a 2-core machine stays inside CI's 120-minute limit. CI has not been run on a 2-core machine. The channel configuration's rows took 23.2 minutes of wall time and its faults 3.3. With every core busy, one run at one corner took 11.1 minutes for `channel_sequence`, 9.9 for `channel`, 3.3 for `model`, 2.3 for each of the 23 `threshold` runs and 0.3 for each of the 63 `dac` runs, and the synapse's flow took 3.3 minutes on two threads. An extracted `channel_sequence` at slow took 8.9 minutes alone. Two clean runs of later commits, whose changes touched no bench, gave the same figure for every row. One took 28.0 minutes and 195.3 CPU-minutes with three other simulations on the machine for part of it. The last, on otherwise idle cores, took 20.7 minutes and 144.0 CPU-minutes, of which the channel configuration took 129.3. An earlier clean run with the DAC bench at 0.1 ns steps took 30.6 minutes and 214.2 CPU-minutes. The bench now steps at most 0.2 ns, which gives the INL within 0.01 LSB and the step within 0.001 mV of the finer run.
+The configurations run side by side. On an 8-core Intel Xeon at 2.0 GHz the whole CI run above took 28.8 minutes, and the sum of the configurations' run times was 167.2 CPU-minutes: 145.4 for the channel configuration, 10.5 for the DAC's, 9.3 for the comparator's and 2.0 for the other three together. Up to two other simulations shared the machine during its first 25 minutes. Before this revision a clean run on a machine of the same kind took 67.3 minutes and 436.3 CPU-minutes (the design review's run), so the sum is now 38 % of it. A rerun of that older tree here, with other simulations on the machine, ended SIGNOFF FAIL after 101.8 minutes, because its two whole-channel runs at tt passed signoff's 30-minute limit. The merged `channel` bench now allows 60 minutes a run, and one corner takes about 20 CPU-minutes. At 2 cores the sum stands for at least 84 minutes of wall time, inside CI's 120, but CI has not been run on a 2-core machine.
+
+| bench | what changed | cost of one run, before and after |
+|---|---|---|
+| `channel` | the 32 patterns and the sequence after one power-up, rst_n held 4 us instead of 10 us, 28.75 us of channel instead of 23.6 and 32.8 | 996 and 1315 s, now 1229 s, at tt on a nearly idle machine |
+| `threshold` | the 0.05 ns step only through each decision and each falling dac_rst edge, one evaluation a code over codes 60 to 68 | about 300 s, now about 100 s |
+| `dac` | steps of at most 0.5 ns instead of 0.2 ns | 35.4 s, now 22.9 s at fast |
+| `amp_thd` | one 20 us transient with the drive aimed at 309 mVpp, instead of a release transient and two 20 us transients | about 46 us of channel, now 20 us |
+| `release` | the edge 200 ns in and the run ending 1 us after it, at the same 0.05 ns step | 1.5 us of channel, now 1.2 us |
 
 ## Layouts
 
@@ -135,7 +143,7 @@ Each drawn block is a short klayout.db script in `layout/` that writes `build/la
 | dac | 12,732 | 5 by 10 MIM units of 12 um inside a dummy ring, jumpers between neighbours so every inner node carries nearly the same wiring, and a slice of inverter, driver and reset switch per bit |
 | noise_source | 4,618 | each diode in its own n-well inside an n-well ring, the sink as one row of identical fingers in a substrate ring, the replica apart, and noise_out within a few micrometres (1.8 fF of routing) with its pin facing the follower |
 | fvf_buffer | 1,089 | M1 and M1c in one n-well tied to out beside the in pin, M2 in 30 fingers at out, Cx and Rz at node x, and x and gate as separate pins that the level above joins |
-| noise_amp | 49,943 | the input pair as a common-centroid quad with dummies, Rf and Rin as 17 identical res_high_po segments interleaved, Cin as 64 MIM units with the bottom plate on in, the settle switches with their dummies abutting, and drive and out as separate pins |
+| noise_amp | 49,943 | the input pair as a common-centroid quad with dummies, Rf and Rin as 17 identical res_high_po segments interleaved, Cin as 64 MIM units with the bottom plate on in, the Rin shunt's switch with its charge-cancelling dummies abutting and the Rf shunt's small dummy beside its switch, and drive and out as separate pins |
 | comparator | 271 | the input pair as a cross-quad with dummy gates, the stage mirrored about its axis with the clock along it, the set and reset inputs right above the stage, and q and qb labelled |
 
 ![DAC layout](doc/dac_layout.png)
@@ -160,6 +168,8 @@ On a fresh machine, from the repository's root:
 make channel    # set-up, then the whole channel at tt in eight groups side by side, printing every pattern's spin
 make test       # set-up, then the unit tests and signoff run on every configuration, printing signoff/pending
 ```
+
+`make channel` runs the 32 patterns as eight groups of four side by side, each from an operating point with the supplies up and the synapse in reset, and each group prints its spins as it ends. On a fresh clone with an empty HOME on the 8-core 2.0 GHz Xeon, set-up took 24 seconds and `make channel` 3.9 minutes after it, with 32 of 32 spins correct, against about 25 minutes before this revision. CI's `channel` bench keeps the supply ramp and runs every pattern and the sequence in one run.
 
 `.ci/run` runs `make test` from a clean build. One bench at one corner runs with `signoff sim signoff/rudder.toml BENCH --corner tt`. Outside CI:
 

@@ -480,10 +480,10 @@ machine shared with other simulations.
   the operating point and let go within 1 ns. vcm_dac just before the ladder
   is captured is 0.62 mV above its operating point, where the comparator's
   clocking is still absent. Every group printed its four spins correctly. A
-  group took 190 to 290 s with two at a time, so eight side by side on eight
-  free cores should take about 5 minutes after the 30 s of layout, against
-  about 25 minutes for the single run before. We did not run all eight at
-  once, because the machine was shared.
+  group took 190 to 290 s with one or two at a time, so eight side by side
+  on eight free cores should take about 5 minutes after the 30 s of layout,
+  against about 25 minutes for the single run before. We did not run all
+  eight at once, because the machine was shared.
 
 Model and synapse
 =================

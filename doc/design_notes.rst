@@ -480,10 +480,11 @@ machine shared with other simulations.
   the operating point and let go within 1 ns. vcm_dac just before the ladder
   is captured is 0.62 mV above its operating point, where the comparator's
   clocking is still absent. Every group printed its four spins correctly. A
-  group took 190 to 290 s with one or two at a time, so eight side by side
-  on eight free cores should take about 5 minutes after the 30 s of layout,
-  against about 25 minutes for the single run before. We did not run all
-  eight at once, because the machine was shared.
+  group took 190 to 290 s with one or two at a time. On a fresh clone with
+  an empty HOME and the 8-core machine otherwise idle, ``make channel`` took
+  3.9 minutes after 24 s of set-up with all eight groups side by side, and
+  printed 32 of 32 spins correct, against about 25 minutes for the single
+  run before.
 
 Model and synapse
 =================

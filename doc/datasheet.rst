@@ -264,7 +264,7 @@ Use rules
 - Settle is high through reset and for 128 cycles after it, and Cin
   recharges from the amplifier's output through the settle shunts while it
   is. From a fully discharged Cin that takes about 5.5 us (a design-time
-  transient), so the 4 us hold is also what lets a power-up finish charging
+  transient with the amplifier extracted, not kept), so the 4 us hold is also what lets a power-up finish charging
   Cin. A wake from any state that discharges Cin needs the same time.
 - Until the first refresh, 1024 cycles after reset, the ladder sits 0.75,
   0.99 and 1.81 LSB lower than after a refresh at slow, tt and fast, so the

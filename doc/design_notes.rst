@@ -822,3 +822,14 @@ blocks, on a machine shared with other simulations, and from clean runs of
   The figures at 0.05 ns are those of the longer run. At 0.2 ns steps the
   tail moved by up to 0.045 LSB (tt at 1.62 V) and the recovery by up to
   7 ns, so the step stays at 0.05 ns.
+- **Trip point and spread after the shunts were resized.** In the clean CI
+  run after the change, the trip code moved down by one fine stair
+  (0.125 code) at every corner, to 63.94, 62.81 and 64.68, and the spread
+  over 20 seeds rose from 1.12 (the new threshold deck with the first drawn
+  amplifier) to 1.36 codes, against the 1.5 limit. The seeds' trip points
+  are not shifted copies of the old ones (seed 1 went from 64.19 to 64.81),
+  because extraction renumbers devices and the resized amplifier has fewer
+  of them, so each later device takes a different mismatch draw and the 20
+  seeds are a new sample. A sigma from 20 samples has a standard error of
+  about 16 %. We have not run more seeds to narrow it, so the spread row's
+  margin is now thin.

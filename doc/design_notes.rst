@@ -833,3 +833,9 @@ blocks, on a machine shared with other simulations, and from clean runs of
   seeds are a new sample. A sigma from 20 samples has a standard error of
   about 16 %. We have not run more seeds to narrow it, so the spread row's
   margin is now thin.
+- **CPU sum varies between runs.** Two clean runs of ``.ci/run`` on the
+  2.0 GHz machine gave the same figure in every row and 167.2 and
+  200.9 CPU-minutes, 38 and 46 % of the 436.3 before. The second ran on an
+  otherwise idle machine, the first with up to two other simulations for
+  its first 25 minutes, so the spread is not from our own load. The stage-5
+  benches must be budgeted against the higher figure.

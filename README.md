@@ -124,7 +124,7 @@ The drawn figures include three design changes made after layout, each recorded 
 
 ### CI time
 
-The configurations run side by side. On an 8-core Intel Xeon at 2.0 GHz the whole CI run above took 28.8 minutes, and the sum of the configurations' run times was 167.2 CPU-minutes: 145.4 for the channel configuration, 10.5 for the DAC's, 9.3 for the comparator's and 2.0 for the other three together. Up to two other simulations shared the machine during its first 25 minutes. Before this revision a clean run on a machine of the same kind took 67.3 minutes and 436.3 CPU-minutes (the design review's run), so the sum is now 38 % of it. A rerun of that older tree here, with other simulations on the machine, ended SIGNOFF FAIL after 101.8 minutes, because its two whole-channel runs at tt passed signoff's 30-minute limit. The merged `channel` bench now allows 60 minutes a run, and one corner takes about 20 CPU-minutes. At 2 cores the sum stands for at least 84 minutes of wall time, inside CI's 120, but CI has not been run on a 2-core machine.
+The configurations run side by side. On an 8-core Intel Xeon at 2.0 GHz the whole CI run above took 28.8 minutes, and the sum of the configurations' run times was 167.2 CPU-minutes: 145.4 for the channel configuration, 10.5 for the DAC's, 9.3 for the comparator's and 2.0 for the other three together. Up to two other simulations shared the machine during its first 25 minutes. A second clean run, of a later commit whose changes after it are docs only, with the machine otherwise idle, took 29.6 minutes and 200.9 CPU-minutes (rudder 175.7, DAC 12.5, comparator 10.6, the other three 2.1), with the same figure in every row, so the sum varies by about a fifth between runs here. Before this revision a clean run on a machine of the same kind took 67.3 minutes and 436.3 CPU-minutes (the design review's run), so the sum is now 38 % of it in the first run and 46 % in the second: the 40 % target is met in one run of two. A rerun of that older tree here, with other simulations on the machine, ended SIGNOFF FAIL after 101.8 minutes, because its two whole-channel runs at tt passed signoff's 30-minute limit. The merged `channel` bench now allows 60 minutes a run, and one corner takes about 20 CPU-minutes. At 2 cores the sum stands for at least 84 to 100 minutes of wall time, inside CI's 120, but CI has not been run on a 2-core machine.
 
 The costs below are from `signoff sim` runs of single benches with the five blocks extracted, on this machine while it was shared, except where the table says otherwise.
 

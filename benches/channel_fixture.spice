@@ -25,7 +25,7 @@ xclock_buffer clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 aclock_bridge [clk] [clk_logic] clock_bridge
 .model clock_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 arelease_bridge [release_pin] [release_logic] clock_bridge
-aspin_bridge [spin_load] [spin_logic] spin_bridge
+aspin_bridge [spin_far_out] [spin_logic] spin_bridge
 .model spin_bridge adc_bridge in_low={0.2*vdd} in_high={0.8*vdd}
 
 aout_bridge [code6_l code5_l code4_l code3_l code2_l code1_l code0_l dac_rst_l cmp_en_l settle_l noise_en_l]
@@ -51,6 +51,8 @@ xchannel vdda vdd 0 vrefp vrefn 0 0 0 0 0 0 0
 + noise_en clk cmp_en settle code6 code5 code4 code3 code2 code1 code0 dac_rst spin channel
 
 * SPIN LOAD
-* The spin drives the synapses of eight neighbours; one buffer input stands in.
-xspin_load spin 0 0 vdd vdd spin_load sky130_fd_sc_hd__buf_2
+* The spin drives the synapses of eight neighbours over the array's wiring. The logic takes the spin
+* from the input buffer of the farthest one.
+.include $ROOT/benches/spin_fanout.spice
+xspin_fanout spin spin_far spin_far_out vdd 0 spin_fanout
 

@@ -1,5 +1,7 @@
 * StrongARM comparator deciding 1 LSB around midscale, and holding with en low
 
+.include $ROOT/benches/spin_fanout.spice
+
 .csparam vdd_c={vdd}
 .param tedge=0.2n
 
@@ -30,7 +32,7 @@ rnegative inn_src inn 200  ; amplifier output, estimate
 
 * COMPARATOR
 xdut vdd 0 clk en inp inn spin comparator
-cspin spin 0 5f  ; synapse input, estimate
+xfanout spin far far_out vdd 0 spin_fanout
 
 * LATCH START
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}

@@ -1,5 +1,7 @@
 * StrongARM comparator: trip point through equal source impedances, from either latch state
 
+.include $ROOT/benches/spin_fanout.spice
+
 .csparam vdd_c={vdd}
 .param max_step=0.025n
 .csparam step_limit={max_step}
@@ -27,7 +29,7 @@ cnegative inn 0 110f
 
 * COMPARATOR
 xdut vdd 0 clk en inp inn spin comparator
-cspin spin 0 5f  ; synapse input, estimate
+xfanout spin far far_out vdd 0 spin_fanout
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .control

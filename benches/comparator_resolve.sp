@@ -1,4 +1,6 @@
-* StrongARM comparator: decision time against overdrive from the trip point
+* StrongARM comparator: decision time against overdrive from the trip point, spin driving eight neighbours
+
+.include $ROOT/benches/spin_fanout.spice
 
 .csparam vdd_c={vdd}
 .param max_step=0.025n
@@ -27,7 +29,7 @@ cnegative inn 0 110f
 
 * COMPARATOR
 xdut vdd 0 clk en inp inn spin comparator
-cspin spin 0 5f  ; synapse input, estimate
+xfanout spin far far_out vdd 0 spin_fanout
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .control
@@ -111,21 +113,21 @@ while pass lt iterations + 4
     let sign = -1
   end
 
-  save spin
+  save far
   tran $&sample $&stop_time 0 $&step_limit
-  linearize spin
+  linearize far
 
-  * spin just before each rising clock edge, and its first crossing of mid-supply after the
-  * falling edge, interpolated between samples
+  * The spin at the farthest neighbour's input just before each rising clock edge, and its first
+  * crossing of mid-supply after the falling edge, interpolated between samples
   let cycle = 0
   while cycle lt cycles
-    let decision[cycle] = spin[floor((first_fall + cycle*period + 9.7n)/sample + 0.5)] gt half
+    let decision[cycle] = far[floor((first_fall + cycle*period + 9.7n)/sample + 0.5)] gt half
     let crossing[cycle] = 0
     let index = floor((first_fall + cycle*period)/sample + 0.5)
     let stop = floor((first_fall + cycle*period + 9.7n)/sample + 0.5)
     while index lt stop
-      if (spin[index] - half)*(spin[index + 1] - half) le 0
-        let crossing[cycle] = (index + (half - spin[index])/(spin[index + 1] - spin[index]))*sample
+      if (far[index] - half)*(far[index + 1] - half) le 0
+        let crossing[cycle] = (index + (half - far[index])/(far[index + 1] - far[index]))*sample
         break
       end
       let index = index + 1

@@ -4,6 +4,7 @@
 * them as cells drops these copies.
 .include $ROOT/circuits/midscale.spice
 .include $ROOT/circuits/comparator.spice
+.include $ROOT/benches/spin_fanout.spice
 
 .csparam vdd_c={vdd}
 * dac_rst is high for two clock periods, as the synapse holds it.
@@ -61,7 +62,7 @@ ren en 0 100
 vamp_source vamp_src 0 0.8
 ramp vamp_src vamp 200  ; amplifier output stand-in
 xcmp vdd 0 clk en vdac vamp spin comparator
-cspin spin 0 5f  ; synapse input, estimate
+xfanout spin far far_out vdd 0 spin_fanout
 
 * DISTURBED LADDER
 * The ladder starts 20 mV off midscale in alternating directions, which excites its slowest mode and

@@ -1,5 +1,7 @@
 * C-2C DAC holding code 64 over two refresh periods, loaded by the clocking comparator
 
+.include $ROOT/benches/spin_fanout.spice
+
 .csparam vdd_c={vdd}
 .param tclk=20n tedge=0.2n
 .param period={1024*tclk}
@@ -51,7 +53,7 @@ renable enable_src en 100
 vamp_source vamp_src 0 0.8
 ramp vamp_src vamp 200  ; amplifier output stand-in
 xcmp vdd 0 clk en vdac vamp spin comparator
-cspin spin 0 5f  ; synapse input, estimate
+xfanout spin far far_out vdd 0 spin_fanout
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control

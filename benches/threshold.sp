@@ -1,6 +1,7 @@
 rudder-spin channel: trip code after a ladder refresh, comparator clocking, noise source off
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/spin_fanout.spice
 
 .csparam vdd_c={vdd}
 .param max_step=0.05n sweep_first=60 sweep_last=68
@@ -67,7 +68,7 @@ rsettle settle 0 1k
 xchannel vdda vdd 0 vrefp vrefn 0 0 0 0 0 0 0
 + noise_en clk cmp_en settle code6 code5 code4 code3 code2 code1 code0 dac_rst spin channel
 
-xspin_load spin 0 0 vdd vdd spin_load sky130_fd_sc_hd__buf_2
+xfanout spin far far_out vdd 0 spin_fanout
 
 * FINE STAIRCASE
 * About 3 fF onto vdac, under 1 % of the node, so a 1 V stair moves vdac by roughly one LSB.

@@ -1,5 +1,7 @@
 rudder-spin model: DAC levels after a refresh and the comparator trip through the DAC, amplifier replaced by a source
 
+.include $ROOT/benches/spin_fanout.spice
+
 * The including command sets vamp_level, amp_output_r and amp_output_c from the amplifier's own run.
 .csparam vdd_c={vdd}
 .csparam inn_level={vamp_level}
@@ -69,7 +71,7 @@ xcomparator vdd 0 clk cmp_en vdac vamp spin comparator
 cw_vcm_amp vcm_amp 0 10f
 cw_vamp vamp 0 8f
 cw_vdac vdac 0 3f
-xspin_load spin 0 0 vdd vdd spin_load sky130_fd_sc_hd__buf_2
+xfanout spin far far_out vdd 0 spin_fanout
 
 .ic v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 

@@ -45,9 +45,18 @@ xresetn2 resetmid outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xresetn3 resetmid en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * OUTPUT INVERTERS
-xbufp1 spin_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xbufn1 spin_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xbufp2 spin spin_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xbufn2 spin spin_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* Four inverters taper from q to the spin, which drives the spins inputs of eight neighbouring synapses
+* over about 450 fF of array wiring. Each stage is 3 to 7 times the gate of the one before; wider stages
+* gain under 20 ps at slow, and a fifth stage loses 60 ps. The pfets lead, because a falling spin waits
+* for q to fall, the latch's second transition, so the chain's pull-ups carry that path. The last two are
+* the driver block.
+xbufp1 drive1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xbufn1 drive1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xbufp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xbufn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xbufp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=1  ; 2 fingers of 4 um
+xbufn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 nf=1  ; 2 fingers of 1.68 um
+xbufp4 spin drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32 nf=1  ; 6 fingers of 4 um
+xbufn4 spin drive3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=2.9 pd=17.61 ps=23.48 nf=1  ; 6 fingers of 2.5 um
 
 .ends comparator

@@ -37,9 +37,12 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Repair after the tree is done in POST_CTS_TCL, once the SDC has counted the port budgets from the
 # built tree. The setup margin stands in for the repair after global routing, which is skipped
 # together with a second pin access in the detailed router, since the two take about two minutes.
+# The repair stops once the estimate clears the margin, and routing then takes 0.1 ns or so from the
+# spins' path. With 0.2 ns it stopped at +0.005 ns and routed at -0.12 ns (spins at 10 + 3.1 ns); with
+# 1 ns it goes on resizing as far as it can: +0.38 ns on the estimate and +0.35 ns routed at 10 + 3.0 ns.
 export SKIP_CTS_REPAIR_TIMING  = 1
 export POST_CTS_TCL            = $(PROJECT_ROOT)/flow/post_cts.tcl
-export SETUP_SLACK_MARGIN      = 0.2
+export SETUP_SLACK_MARGIN      = 1.0
 export HOLD_SLACK_MARGIN       = 0.1
 export TNS_END_PERCENT         = 100
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -7,12 +7,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # COMPARATOR RESOLVE TIME
-# Falling clock edge to a settled spin on the extracted comparator. The slow figure covers a decision
-# with 10 uV of overdrive (2.67 ns in comparator_resolve at slow), so only decisions closer to the trip
-# point than that arrive later. The fast figure is a 1 LSB decision at fast; a spin with more overdrive
-# can change earlier, and the spins' hold checks have about 11 ns to spare, which covers it.
-set resolve_slow 2.8
-set resolve_fast 0.8
+# Falling clock edge to the spin at the farthest of the eight neighbours' spins inputs that it drives,
+# on the extracted comparator with the array's wiring (comparator_resolve). The slow figure covers a
+# decision with 10 uV of overdrive (2.95 ns at slow), so only decisions closer to the trip point than that
+# arrive later. The fast figure is a 10 mV decision at fast (0.98 ns); a spin with more overdrive can
+# change earlier, and the spins' hold checks have about 11 ns to spare, which covers it.
+set resolve_slow 3.0
+set resolve_fast 0.95
 
 # PORTS
 set spin_ports    [get_ports {spins[*]}]

@@ -6,7 +6,9 @@ from primitives import (L_MIN, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWELL, PO
 
 # SIZES
 # These must agree with circuits/comparator.spice. The input pair is drawn as a cross-quad, two fingers of
-# W_INPUT/2 for each side, and the tail and both clock inverter devices as two mirrored fingers each.
+# W_INPUT/2 for each side, and the tail and both clock inverter devices as two mirrored fingers each. The
+# first two output inverters sit in the latch's rows; the last two are the driver block, in fingers of
+# W_DRIVER_P and W_DRIVER3_N or W_DRIVER4_N.
 W_TAIL = 4.0
 W_INPUT, L_INPUT = 2.86, 0.35
 W_CROSS_N, W_CROSS_P = 1.4, 1.0
@@ -14,8 +16,10 @@ W_PRECHARGE = 0.5
 W_EVAL_P, W_EVAL_N = 2.52, 1.68
 W_ENABLE_P, W_ENABLE_N = 0.42, 0.42
 W_SERIES_P, W_KEEP_P, W_LATCH_N = 0.84, 0.42, 0.42   # setp1, setp2; setp3; setn1 to setn3
-W_BUFFER1_P, W_BUFFER1_N = 0.84, 0.42
+W_BUFFER1_P, W_BUFFER1_N = 1.68, 0.42
 W_BUFFER2_P, W_BUFFER2_N = 1.68, 0.84
+W_DRIVER_P, W_DRIVER3_N, W_DRIVER4_N = 4.0, 1.68, 2.5
+FINGERS_DRIVER3, FINGERS_DRIVER4 = 2, 6
 
 # CORE HEIGHTS
 # The StrongARM stage is mirrored about x = 0. Every height is the bottom of a diffusion or the centre
@@ -59,7 +63,7 @@ X_CROSS_EDGE = 0.935
 X_OUT_CONTACT = 1.0                  # outa and outb gate contacts, jogged in from their columns
 X_PRECHARGE = 1.335                  # inner edge of each precharge strip
 X_PRECHARGE_LINK = 2.75
-X_LEFT, X_RIGHT = -7.9, 6.3
+X_LEFT, X_RIGHT = -11.3, 6.3
 X_VSS_STRAP, X_VDD_STRAP = -7.6, 6.0
 X_LATCH_TAPS = (-7.55, 5.84)
 X_STAGE_TAPS = (-3.22, 2.81)
@@ -81,6 +85,24 @@ COLUMNS = {
 }
 NWELL_STAGE = (-3.4, Y_CROSS_P - 0.5, 3.4, Y_CROSS_P + W_CROSS_P + 0.18)
 NWELL_LATCH = (-7.2, Y_LATCH_P - 0.2, 5.9, Y_TAP_LATCH + 0.59)
+
+# DRIVER BLOCK
+# Left of the stage and below the latch: the third inverter's fingers beside the fourth's, nfets in a row
+# above a vss rail of their own and pfets in a row reaching up to the stage's vdd rail. Each stage's gates
+# are strapped between the rows, the third's lower so that the fourth's strap can pass to the third's
+# drain. The nwell joins the stage's.
+X_DRIVER4, X_DRIVER3 = -10.2, -6.75          # left edges of the two inverters' diffusions
+X_DRIVER_TAP = -11.0
+X_DRIVER_SUPPLY = -10.95                     # metal 3 from the driver's vdd to the top rail
+X_DRIVE2_RISER, X_DRIVE2_LANDING = -6.0, -5.3
+Y_DRIVER_VSS = 5.1
+Y_DRIVER_N = 5.6                             # bottom of both nfet rows
+Y_DRIVER3_GATE = Y_DRIVER_N + W_DRIVER3_N + 0.45
+Y_DRIVER4_GATE = Y_DRIVER_N + W_DRIVER4_N + 0.45
+Y_DRIVER_P = Y_DRIVER4_GATE + 0.45
+Y_SPIN = Y_DRIVER_P + 2.0
+Y_DRIVE2_TOP = Y_LATCH_P + 0.81
+NWELL_DRIVER = (-11.2, Y_DRIVER_P - 0.3, -3.3, Y_CROSS_P + W_CROSS_P + 0.18)
 
 
 # DRAWING HELPERS
@@ -283,8 +305,8 @@ def stage(c):
 # Each column is an nfet below and a pfet above on one poly, contacted between them. Per column: pfet
 # and nfet widths, then the nets of the left and right contacts of the pfet and of the nfet.
 DEVICES = {
-    "buffer2": (W_BUFFER2_P, W_BUFFER2_N, ("spin", "vdd"), ("spin", "vss")),
-    "buffer1": (W_BUFFER1_P, W_BUFFER1_N, ("spin_b", "vdd"), ("spin_b", "vss")),
+    "buffer2": (W_BUFFER2_P, W_BUFFER2_N, ("drive2", "vdd"), ("drive2", "vss")),
+    "buffer1": (W_BUFFER1_P, W_BUFFER1_N, ("drive1", "vdd"), ("drive1", "vss")),
     "set_keep": (W_KEEP_P, W_LATCH_N, ("vdd", "q"), ("setmid", "q")),
     "set_enable": (W_SERIES_P, W_LATCH_N, ("q", "setp"), ("vss", "setmid")),
     "set_out": (W_SERIES_P, W_LATCH_N, ("setp", "vdd"), ("vss", "setmid")),
@@ -294,7 +316,7 @@ DEVICES = {
     "enable": (W_ENABLE_P, W_ENABLE_N, ("en_b", "vdd"), ("en_b", "vss")),
 }
 INPUTS = {"set_out": -1, "reset_out": 1}   # columns gated by outa and outb, contacted below the nfets
-CROSSING = {"spin", "spin_b", "q", "qb", "en_b"}   # nets joining an nfet to the pfet above it
+CROSSING = {"drive2", "drive1", "q", "qb", "en_b"}   # nets joining an nfet to the pfet above it
 TRACKS = {"q": Y_TRACK_Q, "qb": Y_TRACK_QB, "en_b": Y_TRACK_ENB}
 OUTPUTS = {"q": -3 * PITCH + 0.22, "qb": 3 * PITCH - 0.22, "en_b": 4 * PITCH - 0.22}   # where each leaves its li
 GATE_TRACKS = {"buffer1": "q", "set_keep": "qb", "set_enable": "en_b", "reset_enable": "en_b", "reset_keep": "q"}
@@ -367,19 +389,87 @@ def latch(c):
     for net in ("q", "qb"):
         c.label(M2, net, OUTPUTS[net], TRACKS[net])
 
-    # spin_b from the first buffer into the second's gate
-    x_spin_b, contact = COLUMNS["buffer1"][0] - 0.22, COLUMNS["buffer2"][1]
-    c.box(LI, contact, Y_LATCH_GATE - 0.085, x_spin_b, Y_LATCH_GATE + 0.085)
+    # drive1 from the first buffer into the second's gate
+    x_drive1, contact = COLUMNS["buffer1"][0] - 0.22, COLUMNS["buffer2"][1]
+    c.box(LI, contact, Y_LATCH_GATE - 0.085, x_drive1, Y_LATCH_GATE + 0.085)
+
+    # drive2 from the second buffer's pfet over to the riser down to the driver block
+    x_drive2 = COLUMNS["buffer2"][0] - 0.22
+    c.mcon(x_drive2, Y_DRIVE2_TOP)
+    wire(c, M1, x_drive2, Y_DRIVE2_TOP, X_DRIVE2_RISER, Y_DRIVE2_TOP)
+    via_stack(c, X_DRIVE2_RISER, Y_DRIVE2_TOP, M3)
 
     # PINS
-    x_spin = COLUMNS["buffer2"][0] - 0.22
-    c.mcon(x_spin, Y_LATCH_GATE)
-    wire(c, M1, X_LEFT + 0.3, Y_LATCH_GATE, x_spin, Y_LATCH_GATE)
-    c.label(M1, "spin", X_LEFT + 0.4, Y_LATCH_GATE)
     x_enable = COLUMNS["enable"][1]
     c.via1(x_enable, Y_LATCH_GATE)
     wire(c, M2, x_enable, Y_LATCH_GATE, X_RIGHT, Y_LATCH_GATE, 0.2)
     c.label(M2, "en", X_RIGHT - 0.2, Y_LATCH_GATE)
+
+
+def inverter(c, x, w_n, fingers, y_gate, net_in, net_out):
+    """Fingers of one inverter: nfets on the driver's nfet row, pfets of W_DRIVER_P above on the same poly,
+    gates strapped by poly and li at y_gate. Sources alternate with drains, from the left. Each drain joins
+    its pfet by metal 1. Returns the drains' x and the gates' x."""
+    contacts, gates = strip(c, x, Y_DRIVER_N, w_n, NSDM, L_MIN, fingers)
+    strip(c, x, Y_DRIVER_P, W_DRIVER_P, PSDM, L_MIN, fingers)
+    for gate in gates:
+        c.box(POLY, gate - L_MIN / 2, Y_DRIVER_N + w_n, gate + L_MIN / 2, Y_DRIVER_P)
+        c.square(LICON, gate, y_gate, 0.085)
+    c.box(POLY, gates[0] - 0.165, y_gate - 0.165, gates[-1] + 0.165, y_gate + 0.165)
+    c.box(NPC, gates[0] - 0.185, y_gate - 0.185, gates[-1] + 0.185, y_gate + 0.185)
+    c.box(LI, gates[0] - 0.165, y_gate - 0.165, gates[-1] + 0.165, y_gate + 0.165)
+    drains = contacts[1::2]
+    y_n, y_p = Y_DRIVER_N + w_n / 2, Y_DRIVER_P + W_DRIVER_P / 2
+    for source in contacts[0::2]:
+        li_tail(c, source, Y_DRIVER_N + 0.2, Y_DRIVER_VSS)
+        li_tail(c, source, Y_DRIVER_P + W_DRIVER_P - 0.2, Y_VDD)
+        c.via1(source, Y_VDD)
+    for drain in drains:
+        c.mcon(drain, y_n)
+        c.mcon(drain, y_p)
+        wire(c, M1, drain, y_n, drain, y_p, 0.23)
+    return drains, gates
+
+
+def driver(c):
+    """The last two output inverters, from drive2 to the spin pin."""
+    drains3, gates3 = inverter(c, X_DRIVER3, W_DRIVER3_N, FINGERS_DRIVER3, Y_DRIVER3_GATE, "drive2", "drive3")
+    drains4, gates4 = inverter(c, X_DRIVER4, W_DRIVER4_N, FINGERS_DRIVER4, Y_DRIVER4_GATE, "drive3", "spin")
+
+    # one implant over each row across the gap between the two inverters
+    right4 = X_DRIVER4 + FINGERS_DRIVER4 * (SD + L_MIN) + SD
+    c.box(NSDM, right4, Y_DRIVER_N - 0.125, X_DRIVER3, Y_DRIVER_N + W_DRIVER3_N + 0.125)
+    c.box(PSDM, right4, Y_DRIVER_P - 0.125, X_DRIVER3, Y_DRIVER_P + W_DRIVER_P + 0.125)
+
+    # drive2 down the riser and onto the third inverter's strap, right of its fingers
+    wire(c, M3, X_DRIVE2_RISER, Y_DRIVER3_GATE, X_DRIVE2_RISER, Y_DRIVE2_TOP, 0.3)
+    c.via2(X_DRIVE2_RISER, Y_DRIVER3_GATE)
+    c.via1(X_DRIVE2_LANDING, Y_DRIVER3_GATE)
+    wire(c, M2, X_DRIVE2_RISER, Y_DRIVER3_GATE, X_DRIVE2_LANDING, Y_DRIVER3_GATE, 0.2)
+    c.mcon(X_DRIVE2_LANDING, Y_DRIVER3_GATE)
+    c.box(LI, gates3[-1], Y_DRIVER3_GATE - 0.085, X_DRIVE2_LANDING + 0.085, Y_DRIVER3_GATE + 0.085)
+
+    # drive3: the fourth inverter's li strap runs on to the third's drain
+    c.box(LI, gates4[-1], Y_DRIVER4_GATE - 0.085, drains3[0] + 0.085, Y_DRIVER4_GATE + 0.085)
+    c.mcon(drains3[0], Y_DRIVER4_GATE)
+
+    # spin: the fourth inverter's drains joined on metal 2 and out to the left edge
+    for drain in drains4:
+        c.via1(drain, Y_SPIN)
+    wire(c, M2, X_LEFT + 0.2, Y_SPIN, drains4[-1], Y_SPIN, 0.4)
+    c.label(M2, "spin", X_LEFT + 0.3, Y_SPIN)
+
+    # vss rail under the nfets, onto the vss strap
+    wire(c, M1, X_DRIVER_TAP, Y_DRIVER_VSS, X_DRIVER3 + FINGERS_DRIVER3 * (SD + L_MIN) + SD, Y_DRIVER_VSS, 0.3)
+    c.via1(X_VSS_STRAP, Y_DRIVER_VSS)
+    c.via2(X_VSS_STRAP, Y_DRIVER_VSS)
+
+    # taps left of the fingers: substrate to vss, the nwell to vdd
+    centre = tap_stripe(c, X_DRIVER_TAP, Y_DRIVER_N, Y_DRIVER_N + W_DRIVER4_N, PSDM)
+    li_tail(c, centre, Y_DRIVER_N + 0.2, Y_DRIVER_VSS)
+    centre = tap_stripe(c, X_DRIVER_TAP, Y_DRIVER_P, Y_DRIVER_P + W_DRIVER_P, NSDM)
+    li_tail(c, centre, Y_DRIVER_P + W_DRIVER_P - 0.2, Y_VDD)
+    c.via1(centre, Y_VDD)
 
 
 def clock_inverter(c):
@@ -417,21 +507,23 @@ def clock_inverter(c):
 def supplies(c):
     c.box(NWELL, *NWELL_STAGE)
     c.box(NWELL, *NWELL_LATCH)
+    c.box(NWELL, *NWELL_DRIVER)
 
     # vdd taps beside the stage's pfets and above the latch's, joined by metal 3 at the right edge
     for x in X_STAGE_TAPS:
         centre = tap_stripe(c, x, Y_CROSS_P, Y_CROSS_P + W_CROSS_P, NSDM)
         c.mcon(centre, Y_VDD)
         c.via1(centre, Y_VDD)
-    wire(c, M2, NWELL_STAGE[0], Y_VDD, X_VDD_STRAP, Y_VDD, 0.3)
+    wire(c, M2, X_DRIVER_SUPPLY, Y_VDD, X_VDD_STRAP, Y_VDD, 0.3)
     tap_row(c, -7.0, 5.7, Y_TAP_LATCH, NSDM)
-    wire(c, M2, NWELL_LATCH[0], Y_VDD_TOP, X_VDD_STRAP + 0.2, Y_VDD_TOP, 0.3)
+    wire(c, M2, X_DRIVER_SUPPLY, Y_VDD_TOP, X_VDD_STRAP + 0.2, Y_VDD_TOP, 0.3)
     for x in (-6.28, -4.98, -4.12, -1.08, 1.08, 4.12, 5.42):
         c.mcon(x, Y_VDD_TOP)
         c.via1(x, Y_VDD_TOP)
-    for y in (Y_VDD, Y_VDD_TOP):
-        c.via2(X_VDD_STRAP, y)
-    wire(c, M3, X_VDD_STRAP, Y_VDD, X_VDD_STRAP, Y_VDD_TOP, 0.3)
+    for x in (X_DRIVER_SUPPLY, X_VDD_STRAP):
+        for y in (Y_VDD, Y_VDD_TOP):
+            c.via2(x, y)
+        wire(c, M3, x, Y_VDD, x, Y_VDD_TOP, 0.3)
     c.label(M2, "vdd", NWELL_LATCH[0] + 0.3, Y_VDD_TOP)
 
     # vss tap at the bottom, and a rail under the latch's nfets joined to it by metal 3 at the left edge
@@ -459,6 +551,7 @@ def build(path):
     quad(c)
     stage(c)
     latch(c)
+    driver(c)
     clock_inverter(c)
     supplies(c)
     c.layout.write(path)

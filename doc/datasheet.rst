@@ -75,9 +75,9 @@ Blocks
        vcm_dac for the ladder reset and vcm_amp for the amplifier.
    * - comparator
      - StrongARM latch with nfet inputs (inp = vdac, inn = vamp), a NAND
-       set-reset latch driven from its precharged outputs, and output
-       inverters. It clocks always, and en gates only the latch. Drawn by
-       ``layout/comparator.py``.
+       set-reset latch driven from its precharged outputs, and four output
+       inverters tapered to drive the eight neighbours' inputs. It clocks
+       always, and en gates only the latch. Drawn by ``layout/comparator.py``.
    * - synapse
      - SystemVerilog, one clock. Configuration chain, multiply-accumulate into
        the code, and the sequencing of the analog blocks.
@@ -128,7 +128,8 @@ Ports
      - ladder reset to vcm_dac (from the synapse)
    * - spin
      - output
-     - the neuron's spin
+     - the neuron's spin, for the spins inputs of eight neighbouring synapses
+       (see Spin load)
 
 .. list-table:: Synapse (``rtl/synapse.sv``)
    :header-rows: 1
@@ -182,8 +183,8 @@ Operating conditions
      - 50 MHz, 50 % duty
      -
    * - power at tt, 1.8 V
-     - 0.294 mW
-     - whole channel, schematic with the extracted DAC
+     - 0.298 mW
+     - whole channel, five blocks extracted, spin driving eight neighbours
 
 Configuration
 -------------
@@ -243,12 +244,30 @@ Times are at 50 MHz. Edges are rising clock edges after rst_n rises.
    * - noise_en
      - follows noise_en_in three edges later, while settle is high
    * - spins
-     - may change up to 12.8 ns after a rising edge: the neighbours' falling
+     - may change up to 13.0 ns after a rising edge: the neighbours' falling
        edge plus their comparator's resolve time at slow with 10 uV of
-       overdrive (2.67 ns on the extracted comparator, timed as 2.8 ns). A
-       decision closer to its trip point arrives later. With 27 mV rms of noise
-       at slow, at most about 3 in 10,000 evaluations at the sigmoid's centre
-       decide with less than 10 uV, and fewer away from it.
+       overdrive, at the farthest of the eight inputs that each spin drives
+       with the load below (2.95 ns on the extracted comparator, timed as
+       3.0 ns). A decision closer to its trip point arrives later. With 27 mV
+       rms of noise at slow, at most about 3 in 10,000 evaluations at the
+       sigmoid's centre decide with less than 10 uV, and fewer away from it.
+
+Spin load
+~~~~~~~~~
+
+Every figure that involves the spin is taken with it driving eight
+neighbours' spins inputs over an estimate of the array's wiring
+(``benches/spin_fanout.spice``). Each input is what the routed synapse puts
+there: a buf_2, or a buf_6 on spins[0] and spins[1], and its pin wire of 0.6
+to 2.0 fF from the flow's SPEF. The wire is estimated from the channel's size:
+its five drawn blocks and the synapse's routed core take 80,830 um2, so
+channels tile at a 284 um pitch, and the shortest rectilinear tree through a
+channel and its eight king's-move neighbours is 8 pitches long. Taken with
+three of its 2-pitch runs on metal 3 and one on metal 2, the heavier way
+round, at the flow's layer capacitance (0.215 and 0.136 fF/um) and
+resistance, it is 444 fF, and about 470 fF with the inputs at slow. The
+resolve times are read at the last input to switch, the south-west
+neighbour's.
 
 Use rules
 ---------
@@ -282,7 +301,7 @@ Use rules
 - cmp_en must change while clk is high, when the comparator precharges. The
   synapse's registered cmp_en does so.
 - The trip code lies within about one code of 64 at every corner, with a
-  spread of 1.11 codes (one sigma, 20 mismatch seeds at tt) from the
+  spread of 1.33 codes (one sigma, 20 mismatch seeds at tt) from the
   comparator's offset. Each channel's offset can be calibrated through its
   synapse's bias word, one code a step, by finding the bias at which half the
   spins are 1 with the couplings at 0.
@@ -302,15 +321,15 @@ Sigmoid
      - slow
      - fast
    * - trip code, model (block runs)
-     - 63.69
+     - 63.56
      - 62.66
-     - 64.45
+     - 64.40
    * - trip code, whole chain on transistors
      - 63.94
      - 62.81
      - 64.68
    * - width, 16 % to 84 % of spins at 1 (codes)
-     - 9.0
+     - 8.9
      - 8.3
      - 9.5
 
@@ -318,7 +337,7 @@ The model's trip code follows from block runs at the corner: the DAC's level
 for every code after a refresh with its comparator clocking, the amplifier's
 quiescent output, and the comparator's trip point with the DAC on one input
 and the amplifier's output impedance on the other. The whole chain's trip code
-is swept in the same run, and the two agree within 0.25 LSB. Both use the
+is swept in the same run, and the two agree within 0.4 LSB. Both use the
 five drawn blocks from their extracted layouts.
 
 Noise
@@ -359,15 +378,15 @@ blocks of the record, divided by the square root of ten.
      - slow
      - fast
    * - K (1/s)
-     - 2.14e7
+     - 2.15e7
      - 1.55e7
      - 2.98e7
    * - statistical uncertainty of K, one sigma (1/s)
-     - 2.2e5
+     - 2.1e5
      - 1.9e5
-     - 1.7e5
+     - 1.6e5
    * - A
-     - 0.502
+     - 0.501
      - 0.502
      - 0.501
 
@@ -417,7 +436,7 @@ Layouts
 
 Every drawn block is DRC-clean in Magic and KLayout, matches its schematic in
 netgen, and has its own configuration of kind analog with one row on the
-block alone.
+block alone. The figures below are from the clean run named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -431,18 +450,19 @@ block alone.
      - INL with 20 seeds at tt 0.21 LSB (at most 1.0)
    * - noise_source
      - 4,618
-     - noise_out's pole with the follower's input 3.45 MHz at slow (at least
+     - noise_out's pole with the follower's input 3.43 MHz at slow (at least
        2.9)
    * - fvf_buffer
      - 1,089
      - loaded gain error 0.40 dB at fast (at most 1.0)
    * - noise_amp
      - 49,943
-     - bandwidth 3.98 MHz at slow (at least 1.5)
+     - bandwidth 3.82 MHz at slow (at least 1.5)
    * - comparator
-     - 271
-     - offset 0.31 mV at fast (within 1), 10 uV decision 2.67 ns at slow (at
-       most 2.8), 1.47 fF of wiring on inp (at most 3)
+     - 336
+     - offset 0.31 mV at fast (within 1), 10 uV decision at the farthest of
+       eight neighbours' inputs 2.95 ns at slow (at most 3.0, the flow's
+       budget), 1.47 fF of wiring on inp (at most 3)
 
 .. image:: noise_source_layout.png
    :alt: Noise source layout
@@ -456,16 +476,20 @@ block alone.
 .. image:: comparator_layout.png
    :alt: Comparator layout
 
-The comparator's trip point has a spread of 5.65 mV (one sigma, 20 seeds at
-tt). Its decision takes 1.79, 2.04, 2.35 and 2.67 ns at slow with 10 mV,
-1 mV, 100 uV and 10 uV of overdrive, and 1.57 and 1.15 ns with 10 uV at tt and
-fast.
+The comparator's trip point has a spread of 8.17 mV (one sigma, 20 seeds at
+tt), which misses the project's stretch figure of 6.4 mV. The same extracted
+stage with its devices in the order of the previous layout, which gives each
+seed other draws, gives 5.65 mV; a sigma from 20 seeds has a standard error of
+about 16 %. With the spin driving the eight neighbours' inputs (see Spin load),
+its decision reaches the last of them 2.08, 2.33, 2.63 and 2.95 ns after the
+clock falls at slow with 10 mV, 1 mV, 100 uV and 10 uV of overdrive, and
+1.71 and 1.32 ns with 10 uV at tt and fast.
 
 Results
 -------
 
 Every row of the channel configuration, from one run of ``.ci/run`` on a clean
-clone on 2026-12-21, which runs ``signoff run`` on every configuration in
+clone of 486336c on 2026-12-22, which runs ``signoff run`` on every configuration in
 ``signoff/``. All six ended SIGNOFF PASS. In every transistor row the DAC,
 noise source, follower, amplifier and comparator are simulated from their
 extracted layouts, and the bias and midscale from their schematics. A dash
@@ -495,13 +519,13 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - vamp's move across a refresh (LSB)
      - under 1
-     - 0.020
+     - 0.023
      - 0.012
-     - 0.015
+     - 0.021
      - five blocks extracted
    * - power (mW)
      - at most 1.5
-     - 0.294
+     - 0.298
      - \-
      - \-
      - five blocks extracted
@@ -561,8 +585,8 @@ marks a corner at which the row is not judged.
      - .noise estimate, five blocks extracted
    * - DAC INL, 20 seeds (LSB)
      - at most 1.0
-     - 0.24
      - 0.23
+     - 0.22
      - 0.45
      - five blocks extracted
    * - DAC step (mV)
@@ -573,7 +597,7 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - DAC drift between refreshes (LSB)
      - under 1
-     - 0.14
+     - 0.11
      - 0.12
      - 0.54
      - five blocks extracted
@@ -627,19 +651,19 @@ marks a corner at which the row is not judged.
      - five blocks extracted
    * - trip code spread, 20 seeds (sigma, codes)
      - at most 1.5
-     - 1.36
+     - 1.33
      - \-
      - \-
      - five blocks extracted
    * - model threshold against the chain (LSB)
      - at most 1.0
-     - 0.24
+     - 0.37
      - 0.15
-     - 0.23
+     - 0.29
      - model and five blocks extracted
    * - decorrelation rate K (1/s)
      - at least 6e6 at slow (stretch 1.5e7)
-     - 2.14e7
+     - 2.15e7
      - 1.55e7
      - 2.98e7
      - model, from five blocks extracted
@@ -658,8 +682,8 @@ marks a corner at which the row is not judged.
    * - setup and hold slack after routing (ns)
      - at least 0
      - \-
-     - 0.29, 0.19
-     - 5.36, 0.13
+     - 0.35, 0.12
+     - 5.17, 0.10
      - routed netlist
    * - route violations
      - 0
@@ -677,8 +701,11 @@ marks a corner at which the row is not judged.
 The synapse's flow times the slow corner with ss_n40C_1v60 and the fast corner
 with ff_n40C_1v95 Liberty, because these cells are slower cold than hot at
 1.6 V and the kit has no view at 0 C. The spins' input delay is half the
-period plus 2.8 ns, the extracted comparator's 10 uV decision at slow. It is
-routed at 40 % utilisation in 12,112 um2 of core with 618 cells.
+period plus 3.0 ns, which covers the extracted comparator's 10 uV decision at
+slow at the farthest of the eight neighbours' inputs (2.95 ns, see Spin load),
+and half the period plus 0.95 ns for hold, under its 10 mV decision at fast
+(0.98 ns). It is routed at 40 % utilisation in 12,112 um2 of core with 636
+cells.
 
 Verification
 ------------
@@ -705,7 +732,7 @@ layout.
    * - the comparator's dinp bar drawn on to the cell's edge while dinn's keeps
        its length
      - comparator_offset
-     - 4.11 mV at fast (0.31 mV without)
+     - 11.77 mV at fast (0.31 mV without)
    * - one DAC unit without its top-plate via
      - LVS of the DAC
      - 15 MIM devices in the layout against 14 in the schematic

@@ -839,3 +839,65 @@ blocks, on a machine shared with other simulations, and from clean runs of
   otherwise idle machine, the first with up to two other simulations for
   its first 25 minutes, so the spread is not from our own load. The stage-5
   benches must be budgeted against the higher figure.
+
+Spin drive for eight neighbours
+-------------------------------
+
+Figures are from ``comparator_resolve``, ``comparator_offset`` and ``threshold``
+through ``signoff sim`` on the extracted comparator, from design-time copies of
+the resolve deck that time other nodes or swap the output stage into the
+extracted netlist (not kept), and from ``flow/synapse.sh`` runs outside signoff.
+The resolve figures are the slower of the two directions at slow, 10 uV past
+the trip point.
+
+- **Every bench loaded the spin with 5 fF.** In the array the spin drives the
+  spins inputs of eight neighbours, and the comparator benches loaded it with
+  5 fF and the channel with one buf_2 input. ``benches/spin_fanout.spice``
+  now gives the eight inputs as the routed synapse presents them and an
+  8-pitch tree of metal 2 and 3 at the channel's 284 um pitch, 444 fF of
+  wire. With it, the drawn comparator's two minimum output inverters took
+  4.68 ns for the 10 uV decision at the farthest input (3.81 ns at 10 mV),
+  against the 2.8 ns that the flow timed the spins with. q switched at
+  2.29 ns, so the inverters and the wire took 2.39 ns of it.
+- **Output taper.** On the extracted latch with its two inverters replaced in
+  the netlist, a taper of three from qb gave 2.93 to 2.98 ns over six
+  sizings, a taper of four from q 2.90 to 2.92 ns over five, and the same with its
+  pull-ups leading 2.86 ns, because a falling spin waits for q to fall, the
+  latch's second transition, 0.24 ns after qb rises. Third and fourth stages
+  of 12/5 and 32/20 um instead of 8/3.4 and 24/15 um gained 17 ps, and a
+  fifth stage lost 60 ps. Drawn
+  as a driver block left of the stage, with the latch and the stage left
+  where they were, the 10 uV decision takes 2.95 ns at slow (2.08 ns at
+  10 mV), 1.71 ns at tt and 1.32 ns at fast.
+- **The latch's own wiring holds it above 2.8 ns.** From 2.91 ns with a
+  taper of four, removing the extracted wiring capacitors of outa and outb
+  alone gives 2.42 ns,
+  those of q and qb 2.70 ns, of dinp and dinn 2.81 ns, and all of them
+  2.09 ns. Wider or narrower nfets and pfets in the set-reset latch moved
+  the figure by -8 to +90 ps, and wider cross-coupled pfets or nfets made it
+  slower. Cutting outa's 0.56 fF
+  to outb means redrawing the stage, whose offset and kickback the DAC and
+  the offset rows were closed on, so the spins' budget moved instead.
+- **Budget.** The resolve row holds the comparator to the flow's input delay,
+  so both went from 2.8 to 3.0 ns. At 10 + 3.1 ns the routed setup slack
+  at slow was -0.123 ns with the repair's setup margin at 0.2 ns, where the
+  repair stopped at +0.005 ns on placement's estimate, and -0.111 ns at
+  0.6 ns. At 1.0 ns the repair goes on resizing: +0.207 ns at 10 + 3.1 ns,
+  -0.025 ns at 10 + 3.3 ns and +0.347 ns at 10 + 3.0 ns, with hold slack
+  +0.115 and +0.096 ns at slow and fast and 636 cells. A margin of 1.5 ns
+  gave +0.276 ns at 10 + 3.1 ns.
+- **Offset spread is a new sample.** The added devices renumber the
+  extraction, so each of the 20 seeds draws its mismatch onto other devices,
+  and the stretch row's sigma went from 5.65 to 8.17 mV (one seed at
+  22.4 mV). The same extracted netlist with its devices put back in their
+  old order gives 5.65 mV over the same seeds, the earlier figure, so the
+  stage is unchanged and the stretch figure of 6.4 mV was met on one sample
+  and missed on the other. The channel's spread is 1.33 codes at tt against
+  the 1.5 limit, with 1.39 and 1.31 codes for seeds run at slow and fast.
+- **Model bench stopped on buf_6.** The first clean CI run with the routed
+  input cells ended SIGNOFF FAIL: the model bench writes out the standard
+  cells its decks use, and had only buf_2, so its DAC-and-comparator deck
+  stopped on the south neighbours' buf_6, and the Miller fault could not be
+  judged either. With buf_6 added the next clean run ended SIGNOFF PASS on
+  all six configurations, with model_threshold at 0.37, 0.15 and 0.29 LSB
+  against 0.24, 0.15 and 0.23 before.

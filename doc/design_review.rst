@@ -538,3 +538,9 @@ with vamp written out.
        an operating point with the supplies up and the synapse in reset, and
        each group prints its spins as it ends.
      - ``make channel`` on a fresh clone, timed in the README.
+   * - U7
+     - The spin drives eight neighbours, but benches loaded it with 5 fF: the
+       10 uV decision took 4.68 ns, not 2.8.
+     - serious
+     - A four-inverter taper; spins timed at 3.0 ns.
+     - ``comparator_resolve_10uv``, ``synapse_flow``.

@@ -16,18 +16,18 @@ The follower is the block that sets this channel apart. A plain source follower'
 
 ## Status
 
-Every block is a hand-written transistor circuit. The DAC, the noise source, the follower, the amplifier and the comparator are drawn by short klayout.db scripts and simulated from their extracted layouts (capacitance only) in every bench of the channel configuration. The bias and the midscale dividers stay schematics until the top level is drawn. The real-number model takes its parameters from block runs at each corner and agrees with the transistor chain's trip point within 0.3 LSB. The synapse has its own testbench against the model, a reset test and a run through the stock OpenROAD flow. Every row of the specification and of the project is met at tt, slow and fast, and `signoff run` ends SIGNOFF PASS on all six configurations. The datasheet is `doc/datasheet.rst`, and the crossings of the specification's ranges are recorded in `doc/crossings.rst` (run on the schematics before the noise path and the comparator were drawn, and not run again since). `signoff/pending`, which CI prints, holds one crossing that signoff cannot keep as a row.
+Every block is a hand-written transistor circuit. The DAC, the noise source, the follower, the amplifier and the comparator are drawn by short klayout.db scripts and simulated from their extracted layouts (capacitance only) in every bench of the channel configuration. The bias and the midscale dividers stay schematics until the top level is drawn. The real-number model takes its parameters from block runs at each corner and agrees with the transistor chain's trip point within 0.3 LSB. The synapse has its own testbench against the model, a reset test and a run through the stock OpenROAD flow. Every row of the specification and of the project is met at tt, slow and fast, and `signoff run` ends SIGNOFF PASS on all six configurations. One stretch figure, which gates nothing, is missed: the comparator's offset spread, 8.17 mV against 6.4 mV (see below). The datasheet is `doc/datasheet.rst`, and the crossings of the specification's ranges are recorded in `doc/crossings.rst` (run on the schematics before the noise path and the comparator were drawn, and not run again since). `signoff/pending`, which CI prints, holds one crossing that signoff cannot keep as a row.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of the commit that changed the benches last (2026-12-21, 28.8 minutes on an 8-core Intel Xeon at 2.0 GHz) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`. All six configurations ended SIGNOFF PASS. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
+All figures below are from one run of `.ci/run` on a clean clone of 486336c (2026-12-22, 17.4 minutes on an 8-core AMD EPYC) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`. All six configurations ended SIGNOFF PASS. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
 | channel patterns correct (noise off, 12 LSB from threshold) | 32 of 32 | 32 | every corner | five blocks extracted |
 | channel sequence patterns correct (after reset, both noise_en edges and the first refresh, in the same run) | 16 of 16 | 16 | every corner | five blocks extracted |
-| vamp's move across a refresh | under 1 LSB | 0.020 LSB | tt | five blocks extracted |
-| power at tt | at most 1.5 mW | 0.294 mW | tt | five blocks extracted |
+| vamp's move across a refresh | under 1 LSB | 0.023 LSB | tt | five blocks extracted |
+| power at tt | at most 1.5 mW | 0.298 mW | tt | five blocks extracted |
 | buffer gain error, 100 kHz to 10 MHz | at most 1.0 dB | 0.39 dB | fast | five blocks extracted |
 | buffer gain error, follower alone drawn | at most 1.0 dB | 0.40 dB | fast | follower extracted |
 | buffer phase margin | at least 45 deg | 76.7 deg | slow | five blocks extracted |
@@ -44,52 +44,43 @@ All figures below are from one run of `.ci/run` on a clean clone of the commit t
 | release tail when cmp_en returns, 640 ns after settle falls | within 0.5 LSB | -0.13 LSB | slow | five blocks extracted |
 | release tail at fast and 1.62 V (a crossing) | within 0.5 LSB | -0.13 LSB | fast, 1.62 V | five blocks extracted |
 | trip point after a refresh | code 62 to 66 | 62.81 to 64.68 | slow, fast | five blocks extracted |
-| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.36 codes | tt | five blocks extracted |
-| model threshold against the chain's trip point | at most 1.0 LSB | 0.24 LSB | tt | model and five blocks extracted |
+| trip point spread, 20 seeds | sigma at most 1.5 codes | 1.33 codes | tt | five blocks extracted |
+| model threshold against the chain's trip point | at most 1.0 LSB | 0.37 LSB | tt | model and five blocks extracted |
 | decorrelation rate K | at least 6e6 1/s at slow (stretch 1.5e7) | 1.55e7 1/s | slow | model, from five blocks extracted |
 | DAC end-point INL, 20 seeds at every corner | at most 1.0 LSB | 0.45 LSB | fast | five blocks extracted |
 | DAC step | 6.33 to 7.73 mV | 6.37 mV | fast | five blocks extracted |
 | DAC drift between refreshes at code 64 | under 1 LSB | 0.54 LSB | fast | five blocks extracted |
 | noise_out's pole, with the follower's input | at least 2.9 MHz | 3.43 MHz | slow | source and follower extracted |
 | comparator offset without mismatch | within 1 mV | 0.31 mV | fast | comparator extracted |
-| comparator resolve time at 10 uV overdrive | at most 2.8 ns, the synapse's timed budget | 2.67 ns | slow | comparator extracted |
+| comparator resolve time at 10 uV overdrive, at the last of the eight neighbours' inputs that the spin drives | at most 3.0 ns, the synapse's timed budget | 2.95 ns | slow | comparator extracted |
 | comparator wiring on inp beyond the gates | at most 3 fF | 1.47 fF | | comparator extracted |
 | comparator check, both clock phases and en low | 0 errors of 36 | 0 | every corner | five blocks extracted |
 | bias current 10 us after a supply ramp, eight trims | 0.95 to 1.05 | 1.00 | every corner | schematic bias |
 | DRC (KLayout and Magic) and LVS (netgen) of the five drawn blocks | clean, match | clean, match | | layout |
 | synapse testbench against the model | 0 errors, at least 1000 codes | 0 errors, 45722 codes | | RTL |
 | unknown output bits after reset (Icarus) | 0 | 0 | | RTL |
-| setup and hold slack after routing, 5 % derate | at least 0 ns | 0.29 ns setup, 0.13 ns hold | slow, fast | routed netlist |
+| setup and hold slack after routing, 5 % derate, spins at 10 + 3.0 ns | at least 0 ns | 0.35 ns setup, 0.10 ns hold | slow, fast | routed netlist |
 | route violations | 0 | 0 | | routed netlist |
 
-The comparator's mismatch spread over 20 seeds is 5.65 mV sigma against a stretch figure of 6.4 mV. The model's trip code is 63.69, 62.66 and 64.45 at tt, slow and fast, against 63.94, 62.81 and 64.68 for the whole chain. K is 2.14e7, 1.55e7 and 2.98e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.1 %. The sigmoid spans 8.3 to 9.5 codes from 16 % to 84 % of spins at 1.
+The comparator's mismatch spread over 20 seeds is 8.17 mV sigma, which misses its stretch figure of 6.4 mV. The comparator's new devices renumber the extraction, so each seed draws onto other devices: the same extracted netlist with its devices put back in their earlier order gives 5.65 mV over the same seeds, the figure before this revision, and a sigma from 20 seeds has a standard error of about 16 %. The channel's own spread row, which gates, is 1.33 codes against 1.5. In every figure the spin drives eight neighbours' synapse inputs over an estimate of the array's wiring, about 470 fF at slow (`benches/spin_fanout.spice`; the datasheet's Spin load says how it was made). The model's trip code is 63.56, 62.66 and 64.40 at tt, slow and fast, against 63.94, 62.81 and 64.68 for the whole chain. K is 2.15e7, 1.55e7 and 2.98e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.1 %. The sigmoid spans 8.3 to 9.5 codes from 16 % to 84 % of spins at 1.
 
 ### Before and after this revision
 
-This revision cut CI's cost and took down the settle release's tail. The before figures are from the last clean CI run of the previous revision (26.9 minutes, on a faster machine), the after figures from the run above. Both are the worst of tt, slow and fast unless a corner is named. Every other row gave the same figure in both runs: the channel's 32 of 32 and the sequence's 16 of 16 patterns, the comparator's rows, the bias start-up, DRC and LVS, and the synapse's bench, reset test, slack and routing.
+This revision loads the spin with the eight neighbours it drives and gives the comparator four tapered output inverters to drive them. The before figures are from the last clean CI run of the previous revision, the after figures from the run above. Rows not listed gave the same figure in both runs.
 
 | row | before | after | why it moved |
 |---|---|---|---|
-| vamp's move across a refresh (LSB) | 0.021 | 0.020 | the merged channel run, with the resized settle shunts |
-| power at tt (mW) | 0.295 | 0.294 | averaged over other patterns, in the merged channel run |
-| buffer gain error (dB) | 0.39 | 0.39 | |
-| buffer phase margin (deg) | 72.8 | 76.7 | it moved with the resized settle devices behind Cin, the only change in its load; not separated further |
-| amplifier bandwidth (MHz) | 3.98 | 3.82 | the Rin shunt's junctions no longer load the summing node through 490 ohm |
-| amplifier phase margin (deg) | 62.2 | 68.6 | as above, and the settle state's Cin zero now sits below the crossing |
-| amplifier gain margin (dB) | 13.3 | 18.7 | as above |
-| THD (dB), swing (mVpp) | -79.1, 303 | -79.1, 307 | one transient with the drive aimed at 309 mVpp instead of a corrected second run |
-| output noise (mV rms) | 27.3 to 31.5 | 27.1 to 31.2 | with the amplifier's band |
-| settle release (ns) | 454 | 96 | the settle shunts' charge is a fifth of what it was |
-| settle release at fast and 1.62 V (ns) | 387 | 57 | as above |
-| release tail when cmp_en returns (LSB) | -0.90 (slow) | -0.13 | as above; a new row |
-| trip point (code) | 62.94 to 64.69 | 62.81 to 64.68 | the threshold bench now meets its half-step rule at fast; the resized amplifier moved every corner down one fine stair (0.125 code) |
-| trip point spread (codes) | 1.11 | 1.36 | extraction renumbers devices, so the resized amplifier changed which mismatch draw each device takes and the 20 seeds are a new sample; a sigma from 20 samples has a standard error of about 16 % |
-| model threshold (LSB) | 0.26 | 0.24 | the chain's trip point moved |
-| K at slow (1/s) | 1.55e7 | 1.55e7 (1.5465e7 against 1.5522e7) | with the amplifier's band |
-| DAC INL (LSB) | 0.44 | 0.45 | the bench steps at most 0.5 ns instead of 0.2 ns |
-| DAC step at fast (mV) | 6.36 | 6.37 | as above |
-| DAC drift (LSB) | 0.54 | 0.54 | |
-| noise_out's pole at slow (MHz) | 3.45 | 3.43 | its bench loads the follower with the resized amplifier |
+| comparator resolve time at 10 uV, slow (ns) | 2.67 into 5 fF | 2.95 at the last of eight inputs (4.68 with the old inverters) | the spin's load, and the driver that now carries it |
+| its limit and the spins' input delay in the flow (ns) | 2.8, 10 + 2.8 | 3.0, 10 + 3.0 | moved together to the loaded figure |
+| setup and hold slack after routing (ns) | 0.29, 0.13 | 0.35, 0.10 | the later spins, and a post-tree repair that keeps resizing (setup margin 1.0 instead of 0.2 ns); 636 cells instead of 618 |
+| comparator area (um2) | 271 | 336 | the driver block |
+| comparator offset without mismatch at tt (mV) | 0.24 | 0.22 | not separated; the stage and latch were not moved |
+| comparator offset spread (mV, stretch 6.4) | 5.65 | 8.17 | a new sample of the same stage, as above |
+| trip point spread (codes) | 1.36 | 1.33 | a new sample, for the same reason |
+| model threshold at tt (LSB) | 0.24 | 0.37 | the model's trip code moved from 63.69 to 63.56 and the chain's stayed at 63.94; the model's move was not separated further |
+| power at tt (mW) | 0.294 | 0.298 | the spin charges about 470 fF when it changes |
+| vamp's move across a refresh, worst (LSB) | 0.020 | 0.023 | not separated |
+| comparator slip caught by comparator_offset (mV at fast) | 4.11 | 11.77 | the planted bar runs on to the new left edge, past the driver |
 
 ### Before and after drawing
 
@@ -118,15 +109,15 @@ The drawn figures include three design changes made after layout, each recorded 
 |---|---|---|
 | the follower's input pair drawn with its well on vdda, and its bulk on vdda in the netlist | buffer_gain | 1.93 dB at fast |
 | the first Miller capacitor drawn 96 um wide instead of 9.6 um, in the layout and the netlist | decorrelation | 3.2e6 1/s at slow |
-| the comparator's dinp bar drawn on to the cell's edge, dinn's not | comparator_offset | 4.11 mV at fast |
+| the comparator's dinp bar drawn on to the cell's edge, dinn's not | comparator_offset | 11.77 mV at fast |
 | one DAC unit without its top-plate via | LVS of the DAC | 15 MIM devices in the layout, 14 in the schematic |
 | the code register giving the shift freeze priority over a refresh | synapse_bench | 120 errors |
 
 ### CI time
 
-The configurations run side by side. On an 8-core Intel Xeon at 2.0 GHz the whole CI run above took 28.8 minutes, and the sum of the configurations' run times was 167.2 CPU-minutes: 145.4 for the channel configuration, 10.5 for the DAC's, 9.3 for the comparator's and 2.0 for the other three together. Up to two other simulations shared the machine during its first 25 minutes. A second clean run, of a later commit whose changes after it are docs only, with the machine otherwise idle, took 29.6 minutes and 200.9 CPU-minutes (rudder 175.7, DAC 12.5, comparator 10.6, the other three 2.1), with the same figure in every row, so the sum varies by about a fifth between runs here. Before this revision a clean run on a machine of the same kind took 67.3 minutes and 436.3 CPU-minutes (the design review's run), so the sum is now 38 % of it in the first run and 46 % in the second: the 40 % target is met in one run of two. A rerun of that older tree here, with other simulations on the machine, ended SIGNOFF FAIL after 101.8 minutes, because its two whole-channel runs at tt passed signoff's 30-minute limit. The merged `channel` bench now allows 60 minutes a run, and one corner takes about 20 CPU-minutes. At 2 cores the sum stands for at least 84 to 100 minutes of wall time, inside CI's 120, but CI has not been run on a 2-core machine.
+The configurations run side by side. The run above took 17.4 minutes on an 8-core AMD EPYC, and the sum of the configurations' run times was 122.9 CPU-minutes: 93.5 for the channel configuration, 19.0 for the comparator's, 9.4 for the DAC's and 1.0 for the other three together. The runs of the previous revision were on an 8-core Intel Xeon at 2.0 GHz (28.8 and 29.6 minutes, 167.2 and 200.9 CPU-minutes, against 436.3 CPU-minutes for the design review's run on a machine of that kind), so the two sums are not comparable. The comparator's configuration took 10.6 CPU-minutes in the second of those runs and 19.0 here on a machine that runs the channel configuration faster; its benches now switch the spin's 470 fF load, and where the time went was not separated. At 2 cores the sum stands for at least an hour of wall time on this machine, but CI has not been run on a 2-core machine.
 
-The costs below are from `signoff sim` runs of single benches with the five blocks extracted, on this machine while it was shared, except where the table says otherwise.
+The costs below, of the previous revision's changes to the benches, are from `signoff sim` runs of single benches with the five blocks extracted on the 2.0 GHz Xeon while it was shared, except where the table says otherwise.
 
 | bench | what changed | cost of one run, before and after |
 |---|---|---|
@@ -146,7 +137,7 @@ Each drawn block is a short klayout.db script in `layout/` that writes `build/la
 | noise_source | 4,618 | each diode in its own n-well inside an n-well ring, the sink as one row of identical fingers in a substrate ring, the replica apart, and noise_out within a few micrometres (1.8 fF of routing) with its pin facing the follower |
 | fvf_buffer | 1,089 | M1 and M1c in one n-well tied to out beside the in pin, M2 in 30 fingers at out, Cx and Rz at node x, and x and gate as separate pins that the level above joins |
 | noise_amp | 49,943 | the input pair as a common-centroid quad with dummies, Rf and Rin as 17 identical res_high_po segments interleaved, Cin as 64 MIM units with the bottom plate on in, the Rin shunt's switch with its charge-cancelling dummies abutting and the Rf shunt's small dummy beside its switch, and drive and out as separate pins |
-| comparator | 271 | the input pair as a cross-quad with dummy gates, the stage mirrored about its axis with the clock along it, the set and reset inputs right above the stage, and q and qb labelled |
+| comparator | 336 | the input pair as a cross-quad with dummy gates, the stage mirrored about its axis with the clock along it, the set and reset inputs right above the stage, q and qb labelled, the first two output inverters in the latch's rows and the last two as a driver block left of the stage, with the spin pin on metal 2 at the left edge |
 
 ![DAC layout](doc/dac_layout.png)
 ![Noise source layout](doc/noise_source_layout.png)
@@ -171,7 +162,7 @@ make channel    # set-up, then the whole channel at tt in eight groups side by s
 make test       # set-up, then the unit tests and signoff run on every configuration, printing signoff/pending
 ```
 
-`make channel` runs the 32 patterns as eight groups of four side by side, each from an operating point with the supplies up and the synapse in reset, and each group prints its spins as it ends. On a fresh clone with an empty HOME on the 8-core 2.0 GHz Xeon, set-up took 24 seconds and `make channel` 3.9 minutes after it, with 32 of 32 spins correct, against about 25 minutes before this revision. CI's `channel` bench keeps the supply ramp and runs every pattern and the sequence in one run.
+`make channel` runs the 32 patterns as eight groups of four side by side, each from an operating point with the supplies up and the synapse in reset, and each group prints its spins as it ends. On a fresh clone with an empty HOME on the 8-core 2.0 GHz Xeon, set-up took 24 seconds and `make channel` 3.9 minutes after it, with 32 of 32 spins correct, against about 25 minutes before the previous revision. CI's `channel` bench keeps the supply ramp and runs every pattern and the sequence in one run.
 
 `.ci/run` runs `make test` from a clean build. One bench at one corner runs with `signoff sim signoff/rudder.toml BENCH --corner tt`. Outside CI:
 

@@ -46,7 +46,7 @@ xresetn3 resetmid en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * OUTPUT INVERTERS
 * Four inverters taper from q to the spin, which drives the spins inputs of eight neighbouring synapses
-* over about 450 fF of array wiring. Each stage is 3 to 7 times the gate of the one before; wider stages
+* over about 470 fF of array wiring and inputs. Each stage is 3 to 7 times the gate of the one before; wider stages
 * gain under 20 ps at slow, and a fifth stage loses 60 ps. The pfets lead, because a falling spin waits
 * for q to fall, the latch's second transition, so the chain's pull-ups carry that path. The last two are
 * the driver block.

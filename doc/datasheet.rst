@@ -247,7 +247,8 @@ Times are at 50 MHz. Edges are rising clock edges after rst_n rises.
      - may change up to 13.0 ns after a rising edge: the neighbours' falling
        edge plus their comparator's resolve time at slow with 10 uV of
        overdrive, at the farthest of the eight inputs that each spin drives
-       with the load below (2.95 ns on the extracted comparator, timed as
+       with the load below (2.95 ns on the extracted comparator in
+       ``comparator_resolve`` of the clean run under Results, timed as
        3.0 ns). A decision closer to its trip point arrives later. With 27 mV
        rms of noise at slow, at most about 3 in 10,000 evaluations at the
        sigmoid's centre decide with less than 10 uV, and fewer away from it.
@@ -265,7 +266,9 @@ channels tile at a 284 um pitch, and the shortest rectilinear tree through a
 channel and its eight king's-move neighbours is 8 pitches long. Taken with
 three of its 2-pitch runs on metal 3 and one on metal 2, the heavier way
 round, at the flow's layer capacitance (0.215 and 0.136 fF/um) and
-resistance, it is 444 fF, and about 470 fF with the inputs at slow. The
+resistance, it is 444 fF, and about 470 fF with the inputs' pin capacitance
+from the ss_n40C_1v60 Liberty. The input cells and pin wires are those of the
+``synapse_flow`` run in the clean run under Results. The
 resolve times are read at the last input to switch, the south-west
 neighbour's.
 
@@ -480,10 +483,13 @@ The comparator's trip point has a spread of 8.17 mV (one sigma, 20 seeds at
 tt), which misses the project's stretch figure of 6.4 mV. The same extracted
 stage with its devices in the order of the previous layout, which gives each
 seed other draws, gives 5.65 mV; a sigma from 20 seeds has a standard error of
-about 16 %. With the spin driving the eight neighbours' inputs (see Spin load),
+about 16 % (the reordered runs were hand runs of the offset deck's seed decks,
+not kept). With the spin driving the eight neighbours' inputs (see Spin load),
 its decision reaches the last of them 2.08, 2.33, 2.63 and 2.95 ns after the
-clock falls at slow with 10 mV, 1 mV, 100 uV and 10 uV of overdrive, and
-1.71 and 1.32 ns with 10 uV at tt and fast.
+clock falls at slow with 10 mV, 1 mV, 100 uV and 10 uV of overdrive
+(``comparator_resolve`` in the clean run), and 1.71 and 1.32 ns with 10 uV at
+tt and fast (``signoff sim`` of the same bench on b1b438e, whose comparator is
+the one released; the row is judged at slow only). All are extracted.
 
 Results
 -------

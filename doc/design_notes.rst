@@ -886,6 +886,10 @@ the trip point.
   -0.025 ns at 10 + 3.3 ns and +0.347 ns at 10 + 3.0 ns, with hold slack
   +0.115 and +0.096 ns at slow and fast and 636 cells. A margin of 1.5 ns
   gave +0.276 ns at 10 + 3.1 ns.
+- **Driver's implants too close.** The first draw of the driver block failed
+  KLayout's nsdm.1 and psdm.1 (0.38 um): the two inverters' implants stood
+  0.27 um apart across the gap between their diffusions. One implant now
+  spans the gap in each row, and DRC is clean.
 - **Offset spread is a new sample.** The added devices renumber the
   extraction, so each of the 20 seeds draws its mismatch onto other devices,
   and the stretch row's sigma went from 5.65 to 8.17 mV (one seed at

@@ -406,7 +406,7 @@ def latch(c):
     c.label(M2, "en", X_RIGHT - 0.2, Y_LATCH_GATE)
 
 
-def inverter(c, x, w_n, fingers, y_gate, net_in, net_out):
+def inverter(c, x, w_n, fingers, y_gate):
     """Fingers of one inverter: nfets on the driver's nfet row, pfets of W_DRIVER_P above on the same poly,
     gates strapped by poly and li at y_gate. Sources alternate with drains, from the left. Each drain joins
     its pfet by metal 1. Returns the drains' x and the gates' x."""
@@ -433,8 +433,8 @@ def inverter(c, x, w_n, fingers, y_gate, net_in, net_out):
 
 def driver(c):
     """The last two output inverters, from drive2 to the spin pin."""
-    drains3, gates3 = inverter(c, X_DRIVER3, W_DRIVER3_N, FINGERS_DRIVER3, Y_DRIVER3_GATE, "drive2", "drive3")
-    drains4, gates4 = inverter(c, X_DRIVER4, W_DRIVER4_N, FINGERS_DRIVER4, Y_DRIVER4_GATE, "drive3", "spin")
+    drains3, gates3 = inverter(c, X_DRIVER3, W_DRIVER3_N, FINGERS_DRIVER3, Y_DRIVER3_GATE)   # drive2 to drive3
+    drains4, gates4 = inverter(c, X_DRIVER4, W_DRIVER4_N, FINGERS_DRIVER4, Y_DRIVER4_GATE)   # drive3 to spin
 
     # one implant over each row across the gap between the two inverters
     right4 = X_DRIVER4 + FINGERS_DRIVER4 * (SD + L_MIN) + SD

@@ -17,6 +17,7 @@ SEED = 1
 SWEEP_FIRST, SWEEP_LAST = 40, 88
 EVALUATIONS = 2000                      # per code of the sigmoid
 RECORD_CYCLES = 200_000
+# Every kit cell that the decks instantiate, those of benches/spin_fanout.spice included.
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6"]
 SPICE_TIMEOUT_S = 1500
 

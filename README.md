@@ -62,7 +62,7 @@ All figures below are from one run of `.ci/run` on a clean clone of 486336c (202
 | setup and hold slack after routing, 5 % derate, spins at 10 + 3.0 ns | at least 0 ns | 0.35 ns setup, 0.10 ns hold | slow, fast | routed netlist |
 | route violations | 0 | 0 | | routed netlist |
 
-The comparator's mismatch spread over 20 seeds is 8.17 mV sigma, which misses its stretch figure of 6.4 mV. The comparator's new devices renumber the extraction, so each seed draws onto other devices: the same extracted netlist with its devices put back in their earlier order gives 5.65 mV over the same seeds, the figure before this revision, and a sigma from 20 seeds has a standard error of about 16 %. The channel's own spread row, which gates, is 1.33 codes against 1.5. In every figure the spin drives eight neighbours' synapse inputs over an estimate of the array's wiring, about 470 fF at slow (`benches/spin_fanout.spice`; the datasheet's Spin load says how it was made). The model's trip code is 63.56, 62.66 and 64.40 at tt, slow and fast, against 63.94, 62.81 and 64.68 for the whole chain. K is 2.15e7, 1.55e7 and 2.98e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.1 %. The sigmoid spans 8.3 to 9.5 codes from 16 % to 84 % of spins at 1.
+The comparator's mismatch spread over 20 seeds is 8.17 mV sigma, which misses its stretch figure of 6.4 mV. The comparator's new devices renumber the extraction, so each seed draws onto other devices: the same extracted netlist with its devices put back in their earlier order gives 5.65 mV over the same seeds (hand runs of the offset deck's 20 seed decks, not kept), the figure before this revision, and a sigma from 20 seeds has a standard error of about 16 %. The channel's own spread row, which gates, is 1.33 codes against 1.5. In every figure the spin drives eight neighbours' synapse inputs over an estimate of the array's wiring, about 470 fF at slow (`benches/spin_fanout.spice`; the datasheet's Spin load says how it was made). The model's trip code is 63.56, 62.66 and 64.40 at tt, slow and fast, against 63.94, 62.81 and 64.68 for the whole chain. K is 2.15e7, 1.55e7 and 2.98e7 per second, so the stretch figure of 1.5e7 is met at slow by 3.1 %. The sigmoid spans 8.3 to 9.5 codes from 16 % to 84 % of spins at 1.
 
 ### Before and after this revision
 
@@ -70,7 +70,7 @@ This revision loads the spin with the eight neighbours it drives and gives the c
 
 | row | before | after | why it moved |
 |---|---|---|---|
-| comparator resolve time at 10 uV, slow (ns) | 2.67 into 5 fF | 2.95 at the last of eight inputs (4.68 with the old inverters) | the spin's load, and the driver that now carries it |
+| comparator resolve time at 10 uV, slow (ns) | 2.67 into 5 fF | 2.95 at the last of eight inputs (4.68 with the old inverters: `signoff sim` at slow on a2ca1dd, extracted) | the spin's load, and the driver that now carries it |
 | its limit and the spins' input delay in the flow (ns) | 2.8, 10 + 2.8 | 3.0, 10 + 3.0 | moved together to the loaded figure |
 | setup and hold slack after routing (ns) | 0.29, 0.13 | 0.35, 0.10 | the later spins, and a post-tree repair that keeps resizing (setup margin 1.0 instead of 0.2 ns); 636 cells instead of 618 |
 | comparator area (um2) | 271 | 336 | the driver block |

@@ -495,7 +495,7 @@ Results
 -------
 
 Every row of the channel configuration, from one run of ``.ci/run`` on a clean
-clone of 486336c on 2026-12-22, which runs ``signoff run`` on every configuration in
+clone of 1297476 on 2026-12-22, which runs ``signoff run`` on every configuration in
 ``signoff/``. All six ended SIGNOFF PASS. In every transistor row the DAC,
 noise source, follower, amplifier and comparator are simulated from their
 extracted layouts, and the bias and midscale from their schematics. A dash

@@ -20,7 +20,7 @@ Every block is a hand-written transistor circuit. The DAC, the noise source, the
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of 486336c (2026-12-22, 17.4 minutes on an 8-core AMD EPYC) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`. All six configurations ended SIGNOFF PASS. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
+All figures below are from one run of `.ci/run` on a clean clone of 1297476 (2026-12-22, 16.1 minutes on an 8-core AMD EPYC) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`. All six configurations ended SIGNOFF PASS. Worst means the worst of tt, slow and fast. In the channel configuration every drawn block is extracted: DAC, noise source, follower, amplifier and comparator. signoff's own tables call those rows schematic figures, because the configuration is of kind models. The datasheet gives every corner.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ The drawn figures include three design changes made after layout, each recorded 
 
 ### CI time
 
-The configurations run side by side. The run above took 17.4 minutes on an 8-core AMD EPYC, and the sum of the configurations' run times was 122.9 CPU-minutes: 93.5 for the channel configuration, 19.0 for the comparator's, 9.4 for the DAC's and 1.0 for the other three together. The runs of the previous revision were on an 8-core Intel Xeon at 2.0 GHz (28.8 and 29.6 minutes, 167.2 and 200.9 CPU-minutes, against 436.3 CPU-minutes for the design review's run on a machine of that kind), so the two sums are not comparable. The comparator's configuration took 10.6 CPU-minutes in the second of those runs and 19.0 here on a machine that runs the channel configuration faster; its benches now switch the spin's 470 fF load, and where the time went was not separated. At 2 cores the sum stands for at least an hour of wall time on this machine, but CI has not been run on a 2-core machine.
+The configurations run side by side. The run above took 16.1 minutes on an 8-core AMD EPYC, and the sum of the configurations' run times was 113.6 CPU-minutes: 85.4 for the channel configuration, 18.0 for the comparator's, 9.2 for the DAC's and 0.9 for the other three together. An earlier clean run of 486336c, with the same figure in every row, took 17.4 minutes and 122.9 CPU-minutes on the same machine. The runs of the previous revision were on an 8-core Intel Xeon at 2.0 GHz (28.8 and 29.6 minutes, 167.2 and 200.9 CPU-minutes, against 436.3 CPU-minutes for the design review's run on a machine of that kind), so the two sums are not comparable. The comparator's configuration took 10.6 CPU-minutes in the second of those runs and 18.0 here on a machine that runs the channel configuration faster; its benches now switch the spin's 470 fF load, and where the time went was not separated. At 2 cores the sum stands for at least an hour of wall time on this machine, but CI has not been run on a 2-core machine.
 
 The costs below, of the previous revision's changes to the benches, are from `signoff sim` runs of single benches with the five blocks extracted on the 2.0 GHz Xeon while it was shared, except where the table says otherwise.
 
